@@ -1,32 +1,37 @@
 # TILVOX build, benches and checks
 
 PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 BUILD    := build
 LEAVES   := tilvox_amp1 tilvox_amp2 tilvox_trimdac tilvox_servo tilvox_slicer tilvox_bias
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 VVP      := $(BUILD)/tilvox_trim.vvp
+GDS      := $(BUILD)/layout/tilvox_stage1.gds
+MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME    := $(BUILD)/signoff/tilvox.sim.frame/spec/frame/tt
 
 # generated files and the generator of each
-GENERATED := cells/tilvox_feedback.spice benches/frame_stimulus.spice \
-             benches/servo_stimulus.spice benches/trim_stimulus.spice
+GENERATED := cells/tilvox_feedback.spice cells/tilvox_feedback2.spice \
+             benches/frame_stimulus.spice benches/servo_stimulus.spice
 cells/tilvox_feedback.spice_GEN   := cells/gen_feedback.tcl
+cells/tilvox_feedback2.spice_GEN  := cells/gen_feedback.tcl
 benches/frame_stimulus.spice_GEN  := scripts/gen_frame_stimulus.tcl
 benches/servo_stimulus.spice_GEN  := scripts/gen_servo_stimulus.tcl
-benches/trim_stimulus.spice_GEN   := scripts/gen_trim_stimulus.tcl
 
-.PHONY: all build netlist logic generated check-generated unit frame test clean
+.PHONY: all build netlist logic layout picture generated check-generated unit frame test crossings clean
 .DELETE_ON_ERROR:
 
 all: frame
 
-build: netlist logic check-generated
+build: netlist logic layout check-generated
 
 netlist: $(NETLISTS)
 
 logic: $(VVP)
+
+layout: $(GDS)
 
 # xschem needs its folder under HOME; undo_type memory lets several start at once
 $(BUILD)/netlist/%.spice: cells/%.sch
@@ -34,6 +39,19 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	xschem -n -s -q -x --rcfile $(XSCHEMRC) -o $(abspath $(dir $@)) \
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
+
+# Stage1 is drawn by its script from the kit's device generators.
+$(GDS): layout/tilvox_stage1.tcl layout/draw.tcl layout/amp1.tcl layout/feedback.tcl layout/trimdac.tcl
+	@mkdir -p $(dir $@) && rm -f $@
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tilvox_stage1.tcl > $(BUILD)/layout/magic.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS"; tail -20 $(BUILD)/layout/magic.log; exit 1; }
+
+# The committed picture of stage1 is made from the built GDS.
+picture: doc/stage1_layout.png
+
+doc/stage1_layout.png: $(GDS) scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 $(VVP): sim/tilvox_trim_cosim.sv rtl/tilvox_trim.sv
 	@mkdir -p $(dir $@)
@@ -62,12 +80,39 @@ frame: build
 	@cat $(FRAME)/frame_halfbits.txt
 
 # CI CHECK
-# Every configuration in signoff/ is run whole; SIGNOFF FAIL or ERROR fails.
+# Every configuration in signoff/ is run whole, side by side; SIGNOFF FAIL or
+# ERROR fails. Each one's output is printed once all have ended.
 test: build unit
-	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config || status=1; \
+	@status=0; pids=""; \
+	for config in $(CONFIGS); do \
+	  signoff run $$config > $(BUILD)/$$(basename $$config .toml).log 2>&1 & pids="$$pids $$!"; \
 	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# CROSSINGS
+# Outside CI: each block's short bench and the chain's ac and loop benches at
+# the crossings of process, supply, temperature and passives (ss_cold is a
+# corner of CI for the chain). signoff sim empties its folder for each run, so
+# the chain's runs follow one another.
+CROSSINGS      := ss_cold ff_hot_low ss_rclow_cold ss_rclow_hot ff_rchigh_cold ff_rchigh_hot
+CROSSING_BLOCK := servo_loop servo_hold slicer_tran trimdac_dc bias_dc
+CROSSING_RUNS  := $(foreach bench,$(CROSSING_BLOCK),$(CROSSINGS:%=$(BUILD)/crossings/$(bench)/%/run.log))
+
+crossings: $(CROSSING_RUNS) logic check-generated
+	@for log in $(CROSSING_RUNS); do echo "== $$log"; grep -E '^[a-z_0-9]+ = ' $$log; done
+	@for corner in $(filter-out ss_cold,$(CROSSINGS)); do for bench in ac loop; do \
+	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner | grep -E "^$$bench |^row"; \
+	done; done
+
+$(BUILD)/crossings/%/run.log: netlist
+	@mkdir -p $(dir $@)
+	@bench=$(word 1,$(subst /, ,$*)); corner=$(word 2,$(subst /, ,$*)); \
+	sed -e "s|\.\./corners/tt\.spice|$(abspath benches/corners)/$$corner.spice|" \
+	    -e "s|\.\./\.\./build/|$(abspath $(BUILD))/|" benches/blocks/$$bench.sp > $(dir $@)$$bench.sp; \
+	cp benches/blocks/.spiceinit $(dir $@); \
+	cd $(dir $@) && ngspice -b $$bench.sp > run.log 2>&1
 
 clean:
 	rm -rf $(BUILD)

@@ -20,5 +20,11 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=7
 wrdata ac.dat gain
+
+* COIL RESONANCE
+* Its 3 dB width is about 1.6 kHz, far below the steps of the wide sweep.
+ac lin 481 60k 180k
+let gain = mag(v(xdut.out2) - v(vref))
+wrdata ac_peak.dat gain
 .endc
 .end

@@ -12,9 +12,13 @@
 .csparam code_time = {idle_to}
 .csparam vdd_value = {vdd}
 
+* KLU solves these long transients about a fifth faster than the default
+* sparse solver, with the same time points (the noise bench keeps the default)
+.option klu
+
 .control
 set num_threads=1
-save v(dout) v(emf) v(vref) v(vdd) v(clk) v(trim_done) v(trim_code5) v(trim_code4) v(trim_code3)
+save v(dout) v(emf) v(vref) v(vdd) v(clk) v(trim_done) v(xdut.hold) v(trim_code5) v(trim_code4) v(trim_code3)
 + v(trim_code2) v(trim_code1) v(trim_code0) i(vsupply) i(vbias_supply)
 tran 1u $&frame_stop 0 2u
 
@@ -31,9 +35,10 @@ let emf = v(emf) - v(vref)
 let vdd = v(vdd)
 let done = v(trim_done)
 let clk = v(clk)
+let hold = v(xdut.hold)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata frame.dat dout emf vdd done clk
+wrdata frame.dat dout emf vdd done clk hold
 .endc
 .end

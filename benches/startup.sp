@@ -47,11 +47,16 @@ rin0 stored0 trim_in0 1k
 .csparam code_time = 20e-3
 .csparam vdd_value = {vdd}
 
+* KLU solves these long transients about a fifth faster than the default
+* sparse solver, with the same time points (the noise bench keeps the default)
+.option klu
+
 .control
 set num_threads=1
 save v(xdut.xanalog.out2) v(vref) v(vdd) v(rst_n) v(clk) v(trim_done) v(trim_code5) v(trim_code4)
 + v(trim_code3) v(trim_code2) v(trim_code1) v(trim_code0)
-tran 1u 26.6m 0 2u
+* After CLK stops only the servo moves, so steps of up to 5 us are enough
+tran 1u 26.6m 0 5u
 source benches/trim_code.ctl
 
 * WAVEFORMS FOR THE SETTLING MEASUREMENT

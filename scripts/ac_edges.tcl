@@ -8,6 +8,8 @@ source [file join $here report.tcl]
 
 namespace eval ac_edges {
     variable reference 4000.0
+    # the coil resonates near 105 kHz, above the 20 kHz that the band must reach
+    variable band_top 20000.0
 }
 
 proc ac_edges::decibels {values} {
@@ -31,8 +33,11 @@ proc ac_edges::between {frequencies gains i j level} {
     return [expr {10 ** ($f0 + ($f1 - $f0) * ($level - $g0) / ($g1 - $g0))}]
 }
 
-proc ac_edges::evaluate {columns} {
+# columns: the wide sweep; fine: an optional narrow sweep around the coil's
+# resonance, whose peak is too narrow for the wide sweep's steps.
+proc ac_edges::evaluate {columns {fine {}}} {
     variable reference
+    variable band_top
     set frequencies [waveform::column $columns frequency]
     set gains [decibels [waveform::column $columns gain]]
     if {[lindex $frequencies 0] <= 0} {
@@ -67,12 +72,34 @@ proc ac_edges::evaluate {columns} {
     if {$lower eq ""} {
         error "the gain stays within 3 dB of its 4 kHz value down to the start of the sweep"
     }
+
+    # HIGHEST GAIN ABOVE THE BAND
+    set peak ""
+    set candidates [list $frequencies $gains]
+    if {$fine ne ""} {
+        lappend candidates [waveform::column $fine frequency] \
+            [decibels [waveform::column $fine gain]]
+    }
+    foreach {sweep_frequencies sweep_gains} $candidates {
+        foreach f $sweep_frequencies gain $sweep_gains {
+            if {$f > $band_top && ($peak eq "" || $gain > [lindex $peak 1])} {
+                set peak [list $f $gain]
+            }
+        }
+    }
+    if {$peak eq ""} {
+        error "the sweep ends below [expr {$band_top / 1e3}] kHz"
+    }
+    lassign $peak peak_frequency peak_gain
     return [dict create gain_4k_db [format %.3f $at_reference] \
-        upper_khz [format %.3f [expr {$upper / 1e3}]] lower_hz [format %.2f $lower]]
+        upper_khz [format %.3f [expr {$upper / 1e3}]] lower_hz [format %.2f $lower] \
+        peak_db [format %.2f [expr {$peak_gain - $at_reference}]] \
+        peak_khz [format %.1f [expr {$peak_frequency / 1e3}]]]
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     report::run ac_edges $argv {
-        ac_edges::evaluate [waveform::read [file join $folder ac.dat]]
+        ac_edges::evaluate [waveform::read [file join $folder ac.dat]] \
+            [waveform::read [file join $folder ac_peak.dat]]
     }
 }

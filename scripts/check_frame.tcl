@@ -31,6 +31,60 @@ proc check_frame::preamble_delays {times dout thresholds frame} {
     return $delays
 }
 
+# Time that hold spends below half the supply from the fourth CLK edge after
+# TRIM_START rises, one cycle after the search has taken hold, until
+# TRIM_START falls.
+proc check_frame::hold_gap {times hold vdd} {
+    set from [expr {$frames::start_rise + 4 * $frames::clock_period + $frames::clock_delay}]
+    set to $frames::start_fall
+    set gap 0.0
+    set last [expr {[llength $times] - 1}]
+    for {set i [waveform::index_before $times $from]} {$i < $last} {incr i} {
+        set t0 [expr {max([lindex $times $i], $from)}]
+        set t1 [expr {min([lindex $times [expr {$i + 1}]], $to)}]
+        if {[lindex $times $i] >= $to} {
+            break
+        }
+        if {$t1 <= $t0} {
+            continue
+        }
+        set d0 [expr {[waveform::value_at $times $hold $t0] - [waveform::value_at $times $vdd $t0] / 2.0}]
+        set d1 [expr {[waveform::value_at $times $hold $t1] - [waveform::value_at $times $vdd $t1] / 2.0}]
+        if {$d0 < 0 && $d1 < 0} {
+            set gap [expr {$gap + $t1 - $t0}]
+        } elseif {$d0 < 0 || $d1 < 0} {
+            set low [expr {min($d0, $d1)}]
+            set gap [expr {$gap + ($t1 - $t0) * $low / ($low - max($d0, $d1))}]
+        }
+    }
+    return $gap
+}
+
+# Smallest distance from any of the sample times to an edge of DOUT between
+# from and to, or an empty string where DOUT has no edge there.
+proc check_frame::edge_margin {times dout thresholds samples from to} {
+    set edges {}
+    set last [expr {[llength $times] - 1}]
+    for {set i [waveform::index_before $times $from]} {$i < $last && [lindex $times $i] <= $to} {incr i} {
+        foreach direction {1 -1} {
+            set t [waveform::crossing_after $times $dout $thresholds $direction $i]
+            if {$t ne ""} {
+                lappend edges $t
+            }
+        }
+    }
+    if {[llength $edges] == 0} {
+        return ""
+    }
+    set margin Inf
+    foreach sample $samples {
+        foreach edge $edges {
+            set margin [expr {min($margin, abs($sample - $edge))}]
+        }
+    }
+    return $margin
+}
+
 # Returns a dict of figures. A frame whose preamble DOUT did not follow at all
 # was not received: all its half-bits count as wrong and it has no delay.
 # Where decoded_name is given, that variable of the caller gets a line a frame
@@ -47,6 +101,8 @@ proc check_frame::evaluate {columns {decoded_name ""}} {
     set thresholds [waveform::halves $vdd]
 
     set figures [dict create]
+    dict set figures hold_gap_ms [format %.3f [expr {1e3 * [hold_gap $times \
+        [waveform::column $columns hold] $vdd]}]]
     dict set figures done_lead_ms [format %.3f [expr {1e3 * [waveform::lead_before_clock_stop \
         $times [waveform::column $columns done] [waveform::column $columns clk] $vdd]}]]
     set total 0
@@ -77,14 +133,21 @@ proc check_frame::evaluate {columns {decoded_name ""}} {
             set delay [expr {[::tcl::mathop::+ {*}$delays] / [llength $delays]}]
             dict set figures delay_${name}_us [format %.2f [expr {$delay * 1e6}]]
             set k 0
+            set samples {}
             foreach level [dict get $frame levels] {
                 set t [expr {$start + ($k + 0.5) * $half + $delay}]
+                lappend samples $t
                 set bit [logic_at $times $dout $vdd $t]
                 append sampled $bit
                 if {$bit == ($level > 0)} {
                     incr correct
                 }
                 incr k
+            }
+            set margin [edge_margin $times $dout $thresholds $samples $start \
+                [expr {[dict get $frame stop] + $delay + $half}]]
+            if {$margin ne ""} {
+                dict set figures margin_${name}_us [format %.2f [expr {$margin * 1e6}]]
             }
         }
         dict set figures ok_$name $correct

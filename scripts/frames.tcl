@@ -134,12 +134,10 @@ proc frames::sequence_lines {} {
     variable reset_release
     variable start_rise
     variable start_fall
-    set periods [expr {int(($clock_stop - $clock_delay) / $clock_period)}]
-    set width [expr {$clock_period / 2 - 1e-6}]
     set lines [list "* SUPPLY AND REFERENCE RAMPS"]
     lappend lines {*}[stimulus::ramps $vdd_ramp]
     lappend lines "* CONTROL"
-    lappend lines "vclock clock_source 0 pulse(0 {vdd} [stimulus::number $clock_delay] 1u 1u [stimulus::number $width] [stimulus::number $clock_period] $periods)"
+    lappend lines [stimulus::clock $clock_delay $clock_period $clock_stop]
     lappend lines [stimulus::logic_pwl vreset reset_source [list $reset_release]]
     lappend lines [stimulus::logic_pwl vstart start_source [list $start_rise $start_fall]]
     return $lines

@@ -96,10 +96,20 @@ proc loop_margin::evaluate {voltage current} {
     return [margin $frequencies $gains]
 }
 
+# Arguments: the amplifiers to read (amp1, amp2; both where none is named),
+# then an optional run folder.
 if {[file normalize $argv0] eq [file normalize [info script]]} {
+    set amplifiers {}
+    while {[llength $argv] > 0 && [regexp {^amp[0-9]$} [lindex $argv 0]]} {
+        lappend amplifiers [lindex $argv 0]
+        set argv [lrange $argv 1 end]
+    }
+    if {[llength $amplifiers] == 0} {
+        set amplifiers {amp1 amp2}
+    }
     report::run loop_margin $argv {
         set figures [dict create]
-        foreach amplifier {amp1 amp2} {
+        foreach amplifier $::amplifiers {
             lassign [loop_margin::evaluate \
                 [waveform::read [file join $folder loop_${amplifier}_v.dat]] \
                 [waveform::read [file join $folder loop_${amplifier}_i.dat]]] margin crossing

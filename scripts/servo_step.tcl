@@ -1,7 +1,7 @@
 #!/usr/bin/env tclsh
 # Overshoot of out2 after an EMF step, from servo.dat (time, out2 and emf, both
-# against VREF). The final value is the mean of the last 0.5 ms, and the record
-# must have settled there to within 0.1% of the peak.
+# against VREF, TRIM_DONE and vdd). The final value is the mean of the last
+# 0.5 ms, and the record must have settled there to within 0.1% of the peak.
 
 set here [file dirname [info script]]
 source [file join $here waveform.tcl]
@@ -9,6 +9,7 @@ source [file join $here report.tcl]
 
 namespace eval servo_step {
     variable final_window 0.5e-3
+    variable after_done 1e-3   ;# TRIM_DONE to the start of the quiet window
 }
 
 proc servo_step::mean {times values from} {
@@ -81,8 +82,44 @@ proc servo_step::evaluate {columns} {
         peak_mv [format %.2f [expr {1e3 * $peak}]]]
 }
 
+# Largest distance of out2 from VREF between 1 ms after TRIM_DONE rises and
+# the start of the EMF step: acquisition is over when TRIM_DONE is high.
+proc servo_step::after_done {columns} {
+    variable after_done
+    set times [waveform::column $columns time]
+    set out2 [waveform::column $columns out2]
+    set emf [waveform::column $columns emf]
+    set done [waveform::column $columns done]
+    set vdd [waveform::column $columns vdd]
+
+    set rise [waveform::first_crossing $times $done [waveform::halves $vdd] 1 [lindex $times 0] [lindex $times end]]
+    if {$rise eq ""} {
+        error "TRIM_DONE never rises"
+    }
+    set from [expr {$rise + $after_done}]
+    set step [expr {[lindex $emf end] - [lindex $emf 0]}]
+    set to ""
+    foreach t $times e $emf {
+        if {abs($e - [lindex $emf 0]) > 0.05 * abs($step)} {
+            set to $t
+            break
+        }
+    }
+    if {$to eq "" || $to <= $from} {
+        error "the EMF steps before acquisition is over"
+    }
+    set worst 0.0
+    foreach t $times v $out2 {
+        if {$t >= $from && $t <= $to} {
+            set worst [expr {max($worst, abs($v))}]
+        }
+    }
+    return [dict create after_done_mv [format %.2f [expr {1e3 * $worst}]]]
+}
+
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     report::run servo_step $argv {
-        servo_step::evaluate [waveform::read [file join $folder servo.dat]]
+        set columns [waveform::read [file join $folder servo.dat]]
+        dict merge [servo_step::evaluate $columns] [servo_step::after_done $columns]
     }
 }

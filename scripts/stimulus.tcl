@@ -26,6 +26,13 @@ proc stimulus::logic_pwl {name node edges} {
     return "$name $node 0 pwl([join $points { }])"
 }
 
+# CLK with 1 us edges from delay on, stopped before stop.
+proc stimulus::clock {delay period stop} {
+    set width [expr {$period / 2 - 1e-6}]
+    set periods [expr {int(($stop - $delay) / $period)}]
+    return "vclock clock_source 0 pulse(0 {vdd} [number $delay] 1u 1u [number $width] [number $period] $periods)"
+}
+
 proc stimulus::ramps {ramp} {
     set t [number $ramp]
     return [list \

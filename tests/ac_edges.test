@@ -81,6 +81,44 @@ test ac-4 {a coil peak beyond the upper edge does not move it} -body {
     near [dict get $f upper_khz] [expr {[bisect 4000.0 80000.0 $target {*}$args] / 1e3}] 0.05
 } -result 1
 
+test ac-8 {the coil peak above the band is read against 4 kHz} -body {
+    set args {25000.0 150.0 32000.0 107000.0 67.0}
+    set f [ac_edges::evaluate [sweep {*}$args]]
+    set expected 0
+    set at 0
+    for {set k 0} {$k <= 280} {incr k} {
+        set x [expr {10 ** ($k / 40.0)}]
+        set gain [response $x {*}$args]
+        if {$x > 20000.0 && $gain > $expected} {
+            set expected $gain
+            set at $x
+        }
+    }
+    set relative [expr {20 * log10($expected / [response 4000.0 {*}$args])}]
+    list [near [dict get $f peak_db] $relative 0.01] [near [dict get $f peak_khz] [expr {$at / 1e3}] 0.1] \
+        [expr {[dict get $f peak_db] > 10}] [expr {abs([dict get $f peak_khz] - 107) < 3}]
+} -result {1 1 1 1}
+
+test ac-11 {a fine sweep around the resonance finds the peak that the wide steps miss} -body {
+    set args {25000.0 150.0 32000.0 107000.0 67.0}
+    set frequencies {}
+    set gains {}
+    for {set f 100000.0} {$f <= 114000.0} {set f [expr {$f + 100.0}]} {
+        lappend frequencies $f
+        lappend gains [response $f {*}$args]
+    }
+    set wide [ac_edges::evaluate [sweep {*}$args]]
+    set both [ac_edges::evaluate [sweep {*}$args] [dict create frequency $frequencies gain $gains]]
+    set true [expr {20 * log10([response 107000.0 {*}$args] / [response 4000.0 {*}$args])}]
+    list [near [dict get $both peak_db] $true 0.05] [near [dict get $both peak_khz] 107.0 0.1] \
+        [expr {[dict get $wide peak_db] < [dict get $both peak_db] - 1}]
+} -result {1 1 1}
+
+test ac-9 {with no resonance the peak is the first point above the band and lies below 4 kHz} -body {
+    set f [ac_edges::evaluate [sweep 25000.0 150.0 32000.0]]
+    list [expr {[dict get $f peak_db] < -1.0}] [near [dict get $f peak_khz] 21.1 0.1]
+} -result {1 1}
+
 # BROKEN RUNS
 
 test ac-5 {a sweep that ends inside the band is an error} -body {
@@ -91,6 +129,16 @@ test ac-5 {a sweep that ends inside the band is an error} -body {
 test ac-6 {a gain of zero is an error} -body {
     ac_edges::evaluate [dict create frequency {1 10 100 1000 10000} gain {1 1 0 1 1}]
 } -returnCodes error -result {gain 0 is not positive}
+
+test ac-10 {a sweep that stops below 20 kHz has no peak above the band} -body {
+    set frequencies {}
+    set gains {}
+    foreach f {1 10 100 1000 4000 10000 15000} {
+        lappend frequencies $f
+        lappend gains [response $f 1000.0 150.0 8000.0]
+    }
+    ac_edges::evaluate [dict create frequency $frequencies gain $gains]
+} -returnCodes error -result {the sweep ends below 20.0 kHz}
 
 test ac-7 {a missing gain column is an error} -body {
     ac_edges::evaluate [dict create frequency {1 10 100}]

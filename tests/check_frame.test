@@ -44,6 +44,7 @@ proc synthetic {delays {options {}}} {
     set flips [expr {[dict exists $options flips] ? [dict get $options flips] : {}}]
     set done_high [expr {[dict exists $options done] ? [dict get $options done] : 1}]
     set done_at [expr {[dict exists $options done_at] ? [dict get $options done_at] : 10.0e-3}]
+    set hold_drop [expr {[dict exists $options hold_drop] ? [dict get $options hold_drop] : {}}]
     set emf_scale [expr {[dict exists $options emf_scale] ? [dict get $options emf_scale] : 1.0}]
     set vdd 1.8
     set emf_points [frames::emf_points]
@@ -81,6 +82,9 @@ proc synthetic {delays {options {}}} {
         lappend edges [expr {$rise - 0.5e-6}] [expr {$rise + 0.5e-6}]
     }
     lappend edges [expr {$done_at - 0.5e-6}] [expr {$done_at + 0.5e-6}]
+    foreach t [concat {0.95e-3 3.55e-3} $hold_drop] {
+        lappend edges [expr {$t - 0.5e-6}] [expr {$t + 0.5e-6}]
+    }
     set edges [lsort -real $edges]
     set grid $edges
     set next 0
@@ -101,6 +105,7 @@ proc synthetic {delays {options {}}} {
     set supply {}
     set done {}
     set clock {}
+    set hold {}
     foreach t $grid {
         if {$t < 0 || $t > [frames::end_time]} {
             continue
@@ -123,10 +128,17 @@ proc synthetic {delays {options {}}} {
         lappend emf [expr {$emf_scale * [pwl_at $emf_points $t]}]
         lappend supply $vdd
         lappend done [expr {($done_high && $t > $done_at) ? $vdd : 0.0}]
+        # hold from the start of the search until TRIM_START falls, unless
+        # hold_drop gives the span {from to} where it is released
+        set held [expr {$t > 0.95e-3 && $t < 3.55e-3}]
+        if {[llength $hold_drop] == 2 && $t > [lindex $hold_drop 0] && $t < [lindex $hold_drop 1]} {
+            set held 0
+        }
+        lappend hold [expr {$held ? $vdd : 0.0}]
         set phase [expr {fmod($t - 50e-6, 100e-6)}]
         lappend clock [expr {$t > 50e-6 && $t < 10.5e-3 && $phase < 50e-6 ? $vdd : 0.0}]
     }
-    return [dict create time $times dout $dout emf $emf vdd $supply done $done clk $clock]
+    return [dict create time $times dout $dout emf $emf vdd $supply done $done clk $clock hold $hold]
 }
 
 proc same_delays {d} {
@@ -181,12 +193,27 @@ test frame-16 {the decoded half-bits show the wrong one} -body {
     list [string length $sent] [string range $sent 0 5] [string range $sampled 0 5] [lindex $decoded 5]
 } -result {50 011001 011101 {20u_2k 49 of 50 right}}
 
+test frame-17 {the margin is the distance from a sample to the nearest edge of DOUT} -body {
+    set f [check_frame::evaluate [synthetic [same_delays 30e-6]]]
+    set g [check_frame::evaluate [synthetic [same_delays 30e-6] {flips {{20u_2k 31}}}]]
+    # DOUT edges lie on the delayed half-bit boundaries, half a half-bit from
+    # each sample; a flip switches DOUT over the 1 us after 15 us before its sample
+    list [dict get $f margin_20u_4k_us] [dict get $f margin_20u_2k_us] \
+        [dict get $g margin_20u_2k_us] [dict get $g margin_20u_4k_us]
+} -result {62.50 125.00 14.50 62.50}
+
 # BROKEN RUNS
 
 test frame-8 {TRIM_DONE rising after CLK stops gives a negative lead} -body {
     list [dict get [check_frame::evaluate [synthetic [same_delays 30e-6]]] done_lead_ms] \
         [dict get [check_frame::evaluate [synthetic [same_delays 30e-6] {done_at 10.7e-3}]] done_lead_ms]
 } -result {0.450 -0.250}
+
+test frame-18 {hold released before TRIM_START falls is timed} -body {
+    list [dict get [check_frame::evaluate [synthetic [same_delays 30e-6]]] hold_gap_ms] \
+        [dict get [check_frame::evaluate [synthetic [same_delays 30e-6] {hold_drop {3.2e-3 3.6e-3}}]] hold_gap_ms] \
+        [dict get [check_frame::evaluate [synthetic [same_delays 30e-6] {hold_drop {1.5e-3 1.6e-3}}]] hold_gap_ms]
+} -result {0.000 0.200 0.100}
 
 test frame-8b {TRIM_DONE that never rises is an error} -body {
     check_frame::evaluate [synthetic [same_delays 30e-6] {done 0}]

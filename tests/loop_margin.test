@@ -110,6 +110,20 @@ test loop-3 {the command reports each amplifier from its own files, either way r
     removeDirectory loop_runs
 } -result {1 1 1}
 
+test loop-9 {an amplifier named alone is read alone, and its files must be there} -body {
+    set folder [makeDirectory loop_amp1_only]
+    write_runs $folder amp1 [runs 1000.0 1000.0 0.5e6]
+    set alone [exec tclsh [file join $root scripts loop_margin.tcl] amp1 $folder]
+    set both [catch {exec tclsh [file join $root scripts loop_margin.tcl] $folder} message]
+    set other [catch {exec tclsh [file join $root scripts loop_margin.tcl] amp2 $folder}]
+    lassign [expected 1000.0 1000.0 0.5e6] want
+    regexp {pm_amp1_deg = ([0-9.]+)} $alone -> margin
+    list [expr {abs($margin - $want) < 0.2}] [string match *amp2* $alone] $both \
+        [string match *loop_amp2_v.dat* $message] $other
+} -cleanup {
+    removeDirectory loop_amp1_only
+} -result {1 0 1 1 1}
+
 test loop-8 {a driver with no output impedance gives the voltage ratio} -body {
     # ip = -1: all injected current flows into the driver, so T = -va/vb
     lassign [loop_margin::loop_gain {2.0 1.0} {-0.01 0.0} {-1 0}] re im

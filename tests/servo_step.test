@@ -44,7 +44,43 @@ test servo-5 {the final value is taken from the end, not from zero} -body {
     dict get [servo_step::evaluate [step 0.25 0.005 1 0.02]] overshoot_pct
 } -result 2.000
 
+# ACQUISITION OVER AT TRIM_DONE
+# TRIM_DONE rises at 2 ms and the EMF steps at 8 ms; out2 jumps by kick at 4 ms
+# and decays back with a 0.5 ms time constant.
+
+proc quiet {kick {done_at 2e-3}} {
+    set columns [dict create time {} out2 {} emf {} done {} vdd {}]
+    for {set k 0} {$k <= 1000} {incr k} {
+        set t [expr {$k * 10e-6}]
+        set v [expr {$t >= 4e-3 ? $kick * exp(-($t - 4e-3) / 0.5e-3) : 0.0}]
+        dict lappend columns time $t
+        dict lappend columns out2 $v
+        dict lappend columns emf [expr {$t >= 8e-3 ? 10e-6 : 0.0}]
+        dict lappend columns done [expr {$t >= $done_at ? 1.8 : 0.0}]
+        dict lappend columns vdd 1.8
+    }
+    return $columns
+}
+
+test servo-9 {a kick after TRIM_DONE is read at its size, either sign} -body {
+    list [dict get [servo_step::after_done [quiet 0.18]] after_done_mv] \
+        [dict get [servo_step::after_done [quiet -0.09]] after_done_mv] \
+        [dict get [servo_step::after_done [quiet 0.0]] after_done_mv]
+} -result {180.00 90.00 0.00}
+
+test servo-10 {only the part of a kick inside the window counts (e to the -1 of 180 mV)} -body {
+    dict get [servo_step::after_done [quiet 0.18 3.5e-3]] after_done_mv
+} -result 66.22
+
 # BROKEN RUNS
+
+test servo-11 {TRIM_DONE that never rises is an error} -body {
+    servo_step::after_done [quiet 0.18 20e-3]
+} -returnCodes error -result {TRIM_DONE never rises}
+
+test servo-12 {a step before the window is an error} -body {
+    servo_step::after_done [quiet 0.18 7.5e-3]
+} -returnCodes error -result {the EMF steps before acquisition is over}
 
 test servo-6 {a record that has not settled is an error} -body {
     set data [step 0.25 0.005]
