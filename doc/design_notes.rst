@@ -1,10 +1,10 @@
 TILVOX design notes
 ===================
 
-Each entry is a try that did not work while the first circuit was built,
+Each entry is a try that did not work while the circuit was built and drawn,
 with its cause and the fix now in the design. Figures are from schematic
-simulations of the block benches in benches/blocks unless a bench of the
-sign-off configuration is named.
+simulations of the block benches in benches/blocks unless a bench of a
+sign-off configuration or the extracted first stage is named.
 
 Amplifiers
 ----------
@@ -94,6 +94,19 @@ Servo
   point, which shorted nets, and xschem exited with status 10. Sections are
   now placed apart.
 
+- With RST_N released 0.5 ms after the supply and neither a search nor a
+  load, the servo bench at tt sees out2 jump by 181 mV about 0.9 ms after
+  TRIM_DONE, so the acquisition is not over when TRIM_DONE says it is. The
+  main gm1 core comes alive only 6 to 9 ms after power-up: ptop, the gate of
+  the 1000 um2 fold sources MP7 to MP9 (about 25 pF), is charged by a single
+  nanoamp unit, and until it settles the fold sources cannot feed the input
+  pair, so the mirror node of the core sits at VSS. After a search, hold
+  lasts long enough for the core to wake inside the acquisition window (it
+  wakes 6.5 ms after power-up in the frame bench). Not mended yet, and kept
+  as row servo_quiet_after_done on the pending list: tying ptop to VREF while
+  hold is asserted would push microamps of fold current through the hold
+  switch and move the C node, so the start-up aid needs its own design.
+
 Bias
 ----
 
@@ -106,6 +119,71 @@ Bias
   to 5.4 pA/rtHz at codes 0 and 63, about 11 nV/rtHz at the input. Mirrors of
   8/8 um with 200 kOhm of res_high_po degeneration give 0.49 pA/rtHz and hold
   1 uA within 1.5% for pins from 0.4 to 1.4 V at tt, ss_cold and ff_hot.
+
+Crossings
+---------
+
+The crossing runs of every block and of the chain, with their figures, are
+in the TILVOX crossing runs note. No block stopped working and no row was
+missed there.
+
+Layout of stage1
+----------------
+
+- In amp1, OUT's metal3 in a 3 um gap between the two Miller capacitors lay
+  1.1 um from their bottom plates, which broke capm.2b_a in KLayout and
+  capm.11 in Magic. The gap is now 4 um, which leaves 1.6 um.
+- The feedback array's guard ring with contacts on its whole length put mcon
+  and metal1 too close at the ring's corners (ct.2, m1.1). The ring's contact
+  rows now cover 90% of each side.
+- In the DAC, units on a 0.72 um row pitch left a 0.04 um gap between the
+  gates of neighbouring rows (poly.2). The gates of a column are now one poly
+  sheet.
+- The DAC's spare slot (158 units in 79 two-unit slots, on a grid that needs
+  an even count) had its gate on IB and its other nodes on VDD, so LVS did not
+  drop it. The whole slot is now tied to IB and dropped as a shorted dummy.
+- Units in the middle rows of the DAC lay more than 15 um from an n-tap
+  (LU.3 in Magic). An n-tap bar now crosses the array between rows 19 and 20.
+- Long resistors drawn as units in series add a pair of contact heads a
+  unit, so RB1, RB2, RB3, R9 and R10 extract 1 to 2.5% above the schematic's
+  single devices. Matched pairs have equal unit counts. On the extracted
+  first stage the ac bench at tt reads an upper edge of 42.9 kHz, against
+  44.7 kHz on the schematic, with the gain at 4 kHz unchanged at 88.05 dB.
+
+Simulation time
+---------------
+
+All times are CPU seconds of one ngspice run on this machine, with other
+runs sharing the cores, so they compare only within one entry.
+
+- The frame bench at tt took 585 s on the extracted first stage with KLU,
+  against 383 s on the schematic with the default solver. The extraction
+  holds 745 devices against the schematic's 386: every finger of a
+  multi-finger device, 114 shorted dummies and the resistor units. Over the
+  first 19.3 ms of the frame run, dropping the dummies from a copy of the
+  extracted netlist took 227 s to 187 s, and merging parallel fingers as
+  well took it to 158 s. This was not adopted: the benches simulate signoff's
+  extraction as it is.
+- Over the first 19.3 ms of the frame run at tt on the schematic (search,
+  acquisition and the 20 uV frame at 4 kbit/s): the default solver took
+  136 s and 31174 points, KLU 107 s and 31138 points, with the same chain
+  delay (6.58 us), the same smallest half-bit margin (62.03 us) and all 50
+  half-bits right. Gear integration took 230 s and 42061 points, a trtol of
+  14 left the points unchanged, a 5 us step limit removed 6% of them, and an
+  xmu of 0.4 removed 20% but damps the coil's ring numerically. Only KLU is
+  used, in the four long transient benches; it made the trim search on
+  operating points slower (87 s against 51 s), and it breaks .noise.
+- The trim bench first read the residual from DOUT on slow EMF ramps in a
+  transient with the logic: 3375 s for 30 samples on the schematic. Steeper
+  ramps and a shorter sequence took 1960 s with the same residuals (4.4 to
+  141.9 uV against 4.9 to 142.1 uV, sigma 42.6 against 42.7 uV). The search
+  of each sample is now decided on operating points, and the drift run is
+  part of the same bench: 1451 s for 30 samples on the extracted first stage.
+- The servo bench now starts the acquisition from RST_N instead of a search
+  and steps the EMF at 13 ms: 107 s against 150 s on the extraction, with no
+  overshoot in either. The servo and startup benches allow steps of up to
+  5 us, which they take only after CLK stops: the startup bench went from
+  159 s to 137 s with the same settling time (2.223 ms).
 
 Benches
 -------
@@ -120,10 +198,10 @@ Benches
   then re-powered the chain from 0 V, so out2 sat on a rail for 3 ms. The
   servo bench now runs the whole macro through power-up, search and the
   acquisition window before the step.
-- In the CI run the DC trim search of the loop bench at ss_cold and one
-  offset estimate of drift sample 11 converged only by ngspice's transient
-  fallback, at points with the servo held and out2 near a rail, where only
-  the sign of out2 is used. The operating points of the AC, noise and loop
+- In the CI run of the first circuit the DC trim search of the loop bench at
+  ss_cold and one offset estimate of drift sample 11 converged only by
+  ngspice's transient fallback, at points with the servo held and out2 near
+  a rail, where only the sign of out2 is used. The operating points of the AC, noise and loop
   analyses themselves converged by gmin stepping. This is recorded, not
   mended.
 - Tian's formula divided by zero for a driver with no output impedance

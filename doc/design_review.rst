@@ -1,10 +1,11 @@
 TILVOX design review
 ====================
 
-The plan was reviewed twice before and during the first circuit. Each row
-below is a fault that the review showed with a concrete case, the fix now in
-the design, and the bench or run that covers it. Where the covering part is
-not built yet, it says so; such parts stand in the pending list.
+The plan was reviewed twice before and during the first circuit, and the
+first circuit once after it landed. Each row below is a fault that the
+review showed with a concrete case, the fix now in the design, and the bench
+or run that covers it. Where the covering part is not built yet, it says so;
+such parts stand in the pending list.
 
 First review of the plan
 ------------------------
@@ -25,8 +26,9 @@ First review of the plan
      - blocks the residual, the function rows and both 20 uV frame rows
      - Each bit is decided on the third edge after its trial (one cycle for
        the chain and slicer, two for the synchroniser): 22 cycles, 2.2 ms.
-     - trim bench (residual_offset, 30 mismatch samples at tt); frame bench
-       at every corner through d_cosim. The logic bench with a delayed
+     - trim bench (residual_offset, 30 mismatch samples at tt, the search
+       decided on operating points); frame bench at every corner, where the
+       logic searches through d_cosim. The logic bench with a delayed
        comparator model and the planted two-cycle fault are not built yet.
    * - R2
      - With out2 on a rail the servo corrects only about 20 uV/ms, so a
@@ -40,7 +42,7 @@ First review of the plan
        gm1's output allows at ss_cold.
      - risks a row once drift is counted
      - C node swing +-0.45 V, range +-0.8 mV, gm2 near 0.9 uS, C = 50 pF.
-     - servo block bench at ss_cold; drift bench (trimmed at 27 C, read at
+     - servo block bench at ss_cold; trim bench (trimmed at 27 C, read at
        both temperature ends and supply limits, 30 samples).
    * - R4
      - The trim search as one command bench runs its 30 samples on one
@@ -100,12 +102,70 @@ Second review of the plan
      - risks every frame row in the field
      - A drift run: each mismatch sample is trimmed at 27 C and 1.80 V and
        read with the same code at -40 and 85 C at 1.71 and 1.89 V.
-     - drift bench, rows trimmed_drift and trimmed_drift_servo (30 samples).
+     - trim bench, rows trimmed_drift and trimmed_drift_servo (30 samples).
    * - S4
      - The residual was read after the search had released hold by itself,
        inside the FAST window, so the servo had removed most of it.
      - hides a failed trim behind the residual row
      - Hold stays asserted after the search while TRIM_START is high; the
        acquisition window starts when it falls.
-     - trim bench, read with TRIM_START high; row residual_servo_held checks
-       the servo capacitor against VREF during the ramps.
+     - frame bench at every corner, row frame_hold_through_search: hold
+       stays asserted from the search until TRIM_START falls. The trim bench
+       reads the residual on operating points with the servo held, and row
+       residual_servo_held checks the servo capacitor there.
+
+Review of the first circuit
+---------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - C1
+     - The response from the EMF peaks above its 4 kHz gain at the coil's
+       resonance near 107 kHz, above the first -3 dB crossing that the upper
+       edge reads. The wide sweep of 40 points a decade misses most of the
+       1.6 kHz wide peak and read 12 dB at tt.
+     - minor (interference near 107 kHz)
+     - The upper edge is kept. The ac bench adds a sweep from 60 to 180 kHz
+       in 250 Hz steps and prints the peak and its frequency: 22.4 dB at
+       107.2 kHz at tt on the extracted first stage.
+     - ac bench at every corner (peak_db, peak_khz); crossing runs.
+   * - C2
+     - CI took 34 min 41 s and 273 CPU minutes on 8 cores before the layout,
+       the model, the flow and the faults.
+     - blocks the 30-minute aim
+     - A 210 CPU-minute budget for the whole CI, kept per bench in the
+       README. The trim search of each mismatch sample is made on operating
+       points and joined with the drift run in one bench; the long
+       transients use KLU; the servo bench starts from RST_N instead of a
+       search; the configurations run side by side.
+     - clean-clone CI time and the README's budget table; the frame delays
+       and margins before and after KLU in the design notes.
+   * - C3
+     - With stage1 extracted flat, Tian's probe has no place between amp1's
+       output and Rf1.
+     - blocks pm_amp1 on the extraction
+     - Stage1 brings OUT1 and FB1 out as two pins at its top edge, which
+       tilvox_analog joins.
+     - stage1_loop bench of signoff/tilvox_stage1.toml; loop bench.
+   * - C4
+     - A layout fault that leaves one Rf unit out passes LVS and leaves
+       pm_amp1 unmoved.
+     - blocks "layout fault caught"
+     - The planted fault takes the summing wire from the wrong head of the
+       Rf unit at the summing end, so sum1 lands on the next Rf node.
+     - the [[fault]] of signoff/tilvox_stage1.toml, caught by LVS.
+   * - C5
+     - Stage2 used stage1's tilvox_feedback, which benches no longer reach
+       once stage1 is listed with its layout.
+     - blocks every bench
+     - Stage2 has its own cell, tilvox_feedback2, written by the same
+       generator and listed as a leaf.
+     - every bench of signoff/tilvox.toml on the extracted stage1; a unit
+       test that no bench or upper level places a child of stage1.
