@@ -100,7 +100,7 @@ CROSSINGS      := ss_cold ff_hot_low ss_rclow_cold ss_rclow_hot ff_rchigh_cold f
 CROSSING_BLOCK := servo_loop servo_hold slicer_tran trimdac_dc bias_dc
 CROSSING_RUNS  := $(foreach bench,$(CROSSING_BLOCK),$(CROSSINGS:%=$(BUILD)/crossings/$(bench)/%/run.log))
 
-crossings: $(CROSSING_RUNS) logic check-generated
+crossings: build $(CROSSING_RUNS)
 	@for log in $(CROSSING_RUNS); do echo "== $$log"; grep -E '^[a-z_0-9]+ = ' $$log; done
 	@for corner in $(filter-out ss_cold,$(CROSSINGS)); do for bench in ac loop; do \
 	  signoff sim benches/crossings/crossings.toml $$bench --corner $$corner | grep -E "^$$bench |^row"; \

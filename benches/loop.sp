@@ -39,35 +39,18 @@ set wr_singlescale
 set wr_vecnames
 option numdgt=9
 
-* AMP1: VOLTAGE, THEN CURRENT INJECTION
-alter vprobe1 ac = 1
-ac dec 40 100 100meg
-let va_re = real(v(amp1_out))
-let va_im = imag(v(amp1_out))
-let vb_re = real(v(out1))
-let vb_im = imag(v(out1))
-wrdata loop_amp1_v.dat va_re va_im vb_re vb_im
-alter vprobe1 ac = 0
-alter iprobe1 ac = 1
-ac dec 40 100 100meg
-let ip_re = real(i(vprobe1))
-let ip_im = imag(i(vprobe1))
-wrdata loop_amp1_i.dat ip_re ip_im
-alter iprobe1 ac = 0
-
-* AMP2: VOLTAGE, THEN CURRENT INJECTION
-alter vprobe2 ac = 1
-ac dec 40 100 100meg
-let va_re = real(v(amp2_out))
-let va_im = imag(v(amp2_out))
-let vb_re = real(v(out2))
-let vb_im = imag(v(out2))
-wrdata loop_amp2_v.dat va_re va_im vb_re vb_im
-alter vprobe2 ac = 0
-alter iprobe2 ac = 1
-ac dec 40 100 100meg
-let ip_re = real(i(vprobe2))
-let ip_im = imag(i(vprobe2))
-wrdata loop_amp2_i.dat ip_re ip_im
+* AMP1, THEN AMP2
+set name = amp1
+set probe = vprobe1
+set inject = iprobe1
+set driver = amp1_out
+set load = out1
+source benches/tian_probe.ctl
+set name = amp2
+set probe = vprobe2
+set inject = iprobe2
+set driver = amp2_out
+set load = out2
+source benches/tian_probe.ctl
 .endc
 .end

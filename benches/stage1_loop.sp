@@ -66,18 +66,11 @@ set wr_vecnames
 option numdgt=9
 
 * VOLTAGE, THEN CURRENT INJECTION
-alter vprobe ac = 1
-ac dec 40 100 100meg
-let va_re = real(v(amp1_out))
-let va_im = imag(v(amp1_out))
-let vb_re = real(v(out1))
-let vb_im = imag(v(out1))
-wrdata loop_amp1_v.dat va_re va_im vb_re vb_im
-alter vprobe ac = 0
-alter iprobe ac = 1
-ac dec 40 100 100meg
-let ip_re = real(i(vprobe))
-let ip_im = imag(i(vprobe))
-wrdata loop_amp1_i.dat ip_re ip_im
+set name = amp1
+set probe = vprobe
+set inject = iprobe
+set driver = amp1_out
+set load = out1
+source benches/tian_probe.ctl
 .endc
 .end
