@@ -156,14 +156,17 @@ Simulation time
 All times are CPU seconds of one ngspice run on this machine, with other
 runs sharing the cores, so they compare only within one entry.
 
-- The frame bench at tt took 585 s on the extracted first stage with KLU,
-  against 383 s on the schematic with the default solver. The extraction
-  holds 745 devices against the schematic's 386: every finger of a
-  multi-finger device, 114 shorted dummies and the resistor units. Over the
-  first 19.3 ms of the frame run, dropping the dummies from a copy of the
-  extracted netlist took 227 s to 187 s, and merging parallel fingers as
-  well took it to 158 s. This was not adopted: the benches simulate signoff's
-  extraction as it is.
+- The whole frame bench at tt on the extracted first stage took 935 s with
+  the default solver and 585 s with KLU, with the same chain delays (6.70,
+  6.25, 7.02 and 6.80 us), the same smallest half-bit margins (62.02,
+  123.65, 62.20 and 124.32 us) and all 200 half-bits right in both. The
+  schematic took 383 s with the default solver. The extraction holds 745
+  devices against the schematic's 386: every finger of a multi-finger
+  device, 114 shorted dummies and the resistor units. Over the first 19.3 ms
+  of the frame run, dropping the dummies from a copy of the extracted
+  netlist took 227 s to 187 s, and merging parallel fingers as well took it
+  to 158 s. This was not adopted: the benches simulate signoff's extraction
+  as it is.
 - Over the first 19.3 ms of the frame run at tt on the schematic (search,
   acquisition and the 20 uV frame at 4 kbit/s): the default solver took
   136 s and 31174 points, KLU 107 s and 31138 points, with the same chain

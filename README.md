@@ -24,71 +24,94 @@ trim leaves and sets the lower band edge. It runs from 1.71 to 1.89 V over
 
 ## Results
 
-Figures at tt (1.80 V, 27 C) from the schematic with estimated wire loads,
-each made by `signoff sim signoff/tilvox.toml BENCH --corner tt` on this
-tree (mismatch rows with `--samples 30`). Every row also runs at the other
-corners in `make test`; a row missed at any corner would stand in
-signoff/pending, and in the last run none was.
+Every figure below comes from the clean-clone CI run of commit 6aa8e6d
+(`HOME=$(mktemp -d) bash .ci/run`), which simulated the extracted first
+stage (tilvox_stage1, drawn in Magic) with the rest of the chain as
+schematic with estimated wire loads, at all five corners of `make test`: tt
+(1.80 V, 27 C), ss and ff at both temperature ends, with VDD at 1.71 V on ss
+and 1.89 V on ff. The source column says which netlist the row read.
 
-| row | limit | tt | bench |
-|---|---|---|---|
-| function_typical, function | 200 of 200 half-bits | 200 | frame |
-| frame_20u_4k | 50 of 50 half-bits | 50 | frame |
-| frame_20u_2k | 50 of 50 half-bits | 50 | frame |
-| supply_current | at most 90 uA | 58.8 uA | frame (idle window, VDD and IBIAS) |
-| chain_gain | at least 86 dB | 88.06 dB | ac |
-| upper_edge | at least 20 kHz | 44.7 kHz | ac |
-| lower_edge | at most 300 Hz | 143 Hz | ac |
-| input_noise | at most 35 nV/rtHz | 19.2 nV/rtHz | noise |
-| noise_integrated (stretch) | at most 4 uV rms | 2.54 uV rms | noise |
-| residual_offset | at most 200 uV | 4.9 to 142.1 uV over 30 samples | trim |
-| pm_amp1 | at least 50 deg | 89.5 deg at 53.7 kHz | loop |
-| pm_amp2 | at least 50 deg | 88.8 deg at 52.0 kHz | loop |
-| servo_overshoot | at most 0.1% | 0.000% of a 250 mV peak | servo |
-| startup | at most 20 ms | 2.23 ms | startup |
-| model_gain, logic_bench, reset_unknown, flow_violations, slack rows | | not built yet | pending |
+| row | limit | tt | worst (corner) | source | bench |
+|---|---|---|---|---|---|
+| function_typical, function | 200 of 200 half-bits | 200 | 200 at every corner | extracted stage1 | frame |
+| frame_20u_4k, frame_20u_2k | 50 of 50 half-bits | 50, 50 | 50 at every corner | extracted stage1 | frame |
+| supply_current | at most 90 uA | 58.8 uA | (tt only) | extracted stage1 | frame (idle window, VDD and IBIAS) |
+| chain_gain | at least 86 dB | 88.05 dB | 87.96 dB (ss_hot) | extracted stage1 | ac |
+| upper_edge | at least 20 kHz | 42.9 kHz | 30.8 kHz (ss_hot) | extracted stage1 | ac |
+| lower_edge | at most 300 Hz | 143 Hz | 205 Hz (ff_cold) | extracted stage1 | ac |
+| input_noise | at most 35 nV/rtHz | 19.1 nV/rtHz | 22.2 nV/rtHz (ff_hot) | extracted stage1 | noise |
+| noise_integrated (stretch) | at most 4 uV rms | 2.53 uV rms | 2.94 uV rms (ff_hot) | extracted stage1 | noise |
+| residual_offset | at most 200 uV | 2.3 to 151.3 uV over 30 samples | 151.3 uV (sample 19) | extracted stage1 | trim |
+| pm_amp1 | at least 50 deg | 89.4 deg at 51.3 kHz | 89.0 deg (ss_cold) | extracted stage1 | loop |
+| pm_amp1 (signoff/tilvox_stage1.toml) | at least 50 deg | 88.7 deg | 88.4 deg (ss_cold) | extracted stage1 | stage1_loop |
+| pm_amp2 | at least 50 deg | 88.8 deg at 52.0 kHz | 88.6 deg (ss_cold) | extracted stage1 | loop |
+| servo_overshoot | at most 0.1% | 0.000% of a 246 mV peak | 0.002% (ss_hot) | extracted stage1 | servo |
+| startup | at most 20 ms | 2.22 ms | 9.92 ms (ss_cold) | extracted stage1 | startup |
+| model_gain, logic_bench, reset_unknown, flow_violations, slack rows | | not built yet | | | pending |
 
-Over all five corners of `make test` (tt, ss and ff at both temperature
-ends, with VDD at 1.71 V on ss and 1.89 V on ff), every row above is met on
-the schematic. The worst figures of that run are: 200 half-bits at every
-corner, 87.97 dB and an upper edge of 31.8 kHz at ss_hot, a lower edge of
-205 Hz at ff_cold, 22.5 nV/rtHz and 2.98 uV rms at ff_hot, phase margins of
-89.2 and 88.7 deg at ss_cold, 0.001% of overshoot at ss_hot and a start-up of
-9.9 ms at ss_cold. At ff_cold the response from the EMF stays within 3 dB of
-its 4 kHz value up to the coil's resonance near 107 kHz, where it peaks 9 dB
-above the pass band, so the upper edge there reads 124 kHz, past the
-resonance.
+The ac bench also prints the highest gain above the 20 kHz band, from a
+sweep of 60 to 180 kHz in 250 Hz steps: the coil's resonance at 107.2 kHz
+peaks 22.4 dB above the 4 kHz gain at tt, 19.2 dB at ss_hot and 25.4 dB at
+ff_cold. At ff_cold the response stays within 3 dB of its 4 kHz value up to
+the resonance, so the upper edge there reads 123 kHz, past it.
 
-Before trim the input offset over the same 30 samples runs from -1483 to
-+662 uV (sigma 532 uV); after trim it is the residual above. The frame bench
-measured a chain delay of 6.6, 6.1, 6.9 and 6.7 us on the four frames and
-ended its search at code 32.
+Before trim the input offset over the 30 samples runs from -1666 to +843 uV
+(sigma 564 uV), with codes 21 to 37. The frame bench measured chain delays of
+4.8 to 8.5 us (ss_hot longest), and the smallest distance from a half-bit's
+sampling instant to an edge of DOUT was 61.9 us of the 125 us half-bits at
+4 kbit/s and 123.5 us of 250 us at 2 kbit/s.
 
-The project adds rows of its own for the cases of the second review of the
-plan (TILVOX design review, section Second review of the plan):
+The project adds rows of its own for the cases of the reviews (TILVOX design
+review):
 
-| row | limit | tt | bench |
-|---|---|---|---|
-| residual_servo_held | servo capacitor within 5 mV of VREF | 0.012 mV worst of 30 samples | trim |
-| frame_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.40 ms before | frame |
-| startup_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.50 ms before | startup |
-| trimmed_drift | at most 800 uV | 11.6 to 175.1 uV over 30 samples | drift |
-| trimmed_drift_servo | out2 within 50 mV of VREF | 3.8 to 24.3 mV over 30 samples | drift |
+| row | limit | tt | worst | source | bench |
+|---|---|---|---|---|---|
+| residual_servo_held | servo capacitor within 5 mV of VREF | 0.0004 mV worst of 30 samples | | extracted stage1 | trim |
+| frame_hold_through_search | hold not released before TRIM_START falls | 0 ms | 0 ms at every corner | extracted stage1 | frame |
+| frame_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.40 ms before | 0.40 ms at every corner | extracted stage1 | frame |
+| startup_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.50 ms before | 0.50 ms at every corner | extracted stage1 | startup |
+| trimmed_drift | at most 800 uV | 11.5 to 192.1 uV over 30 samples | 192.1 uV (sample 4) | extracted stage1 | trim |
+| trimmed_drift_servo | out2 within 50 mV of VREF | 4.0 to 28.4 mV over 30 samples | 28.4 mV (sample 10) | extracted stage1 | trim |
+| servo_quiet_after_done | out2 within 50 mV of VREF after TRIM_DONE | 182 mV | 223 mV (ff_cold), missed at four corners | extracted stage1 | servo, pending |
+
+servo_quiet_after_done is missed: when RST_N is released 0.5 ms after the
+supply and the part is neither searched nor loaded, the servo's gm1 core
+wakes only after the acquisition window and kicks out2 (TILVOX design notes,
+section Servo). It stands in signoff/pending.
+
+## Stage1 layout
+
+Stage1 is drawn by layout/tilvox_stage1.tcl (`make layout`) and measures
+369 x 134 um, 49,539 um2 as signoff reports it. signoff/tilvox_stage1.toml
+ends SIGNOFF PASS in the CI run above: DRC in Magic and KLayout, LVS, the
+extraction (3,148 fF of wiring), pm_amp1 on the extracted stage1 at five
+corners, and the planted layout fault caught by LVS. The placement is
+described in the TILVOX stage1 layout note, with a picture made from the
+built GDS.
 
 ## Commands
 
 - `make` builds everything from source (xschem netlists, the compiled trim
-  logic, the generated stimuli checked against their generators), runs the
-  frame bench at tt and prints the half-bits it sent and decoded.
+  logic, the stage1 layout, the generated sources checked against their
+  generators), runs the frame bench at tt and prints the half-bits it sent
+  and decoded.
 - `make test` is the CI check: the build, the tests of the measurement
-  scripts, then `signoff run` whole on each configuration in signoff/, and
-  the pending list. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+  scripts, then `signoff run` whole on each configuration in signoff/, side
+  by side, and the pending list. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
+- `make layout` draws stage1 into build/layout; `make picture` redraws
+  doc/stage1_layout.png from it (needs KLayout's Python module, as
+  `PYTHON_EXE`).
+- `make crossings` runs the block benches and the chain's ac and loop
+  benches at the crossings of the TILVOX crossing runs note, outside CI.
 
 Tools: xschem 3.4, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
+Magic 8.3, netgen and KLayout (used by signoff for the drawn first stage),
 Tcl 8.6 with tcltest, GNU make, the sky130A PDK under `PDK_ROOT`, and
 `signoff`, the sign-off command of this machine. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
-everything that failed is on the pending list.
+everything that failed is on the pending list. In the CI run above
+signoff/tilvox_stage1.toml ended SIGNOFF PASS and signoff/tilvox.toml
+SIGNOFF OPEN.
 
 ## Ports
 
@@ -114,6 +137,13 @@ cycles with TRIM_IN stable. The search asserts hold, sets code 32, waits four
 cycles and decides each bit, MSB first, on the third edge after its trial:
 22 cycles, 2.2 ms at 10 kHz.
 
+The servo's gm1 core needs 6 to 9 ms after the supply comes up to bias
+itself. After a search or a load that starts within the first milliseconds
+it wakes inside the acquisition window. When RST_N is released earlier than
+that and the part is neither searched nor loaded, TRIM_DONE rises before the
+core has woken, and out2 jumps by up to 0.22 V about a millisecond later
+(row servo_quiet_after_done, not met yet).
+
 ## Benches
 
 Every bench drives INP through the coil model (EMF source, 10 Ohm and 1 mH
@@ -133,33 +163,32 @@ values. The EMF steps between -A and +A with 10 us edges.
 | bench | what it runs |
 |---|---|
 | frame | power-up, search with zero EMF, acquisition window, CLK stopped, then 20 uV at 4 and 2 kbit/s and 50 uV at 4 and 2 kbit/s; each half-bit of DOUT sampled at its centre after the chain delay measured on that frame's preamble |
-| ac | EMF to out2 with the servo in normal mode, code found by a DC search |
+| ac | EMF to out2 with the servo in normal mode, code found by a DC search; a fine sweep around the coil's resonance |
 | noise | `.noise` referred to the EMF: spot at 4 kHz and 500 Hz to 20 kHz |
-| loop | loop gain of each amplifier in place by Tian's method |
-| servo | power-up, search and acquisition, then a 10 uV EMF step with a 100 us edge |
+| loop | loop gain of each amplifier in place by Tian's method, amp1's probe between stage1's OUT1 and FB1 |
+| servo | power-up, RST_N released at 0.5 ms with code 32 and the acquisition window, then a 10 uV EMF step with a 100 us edge |
 | startup | 3 mV of planted offset searched at a first power-up, the code stored by the bench, a power cycle, RST_N released and the code loaded |
-| trim | offset read during reset, the search, then the residual read with TRIM_START high (servo held), 30 mismatch samples |
-| drift | each mismatch sample trimmed at 27 C and 1.80 V, then read with the same code at -40 and 85 C at both supply limits (DC) |
+| trim | per mismatch sample on operating points, servo held: the offset at code 32, the search, the residual at 27 C and 1.80 V, then the same code at -40 and 85 C at both supply limits |
+| stage1_loop | amp1's loop gain in the extracted stage1, loaded by stage2 (signoff/tilvox_stage1.toml) |
 
 ## CPU time
 
-CPU time (user and system) of `signoff sim signoff/tilvox.toml BENCH
---corner tt` on this machine, one ngspice thread a run, measured while other
-runs shared the 8 cores. The frame bench is slightly over its aim of 10 CPU
-minutes.
+CPU time of each run in the CI run above (one ngspice thread a run, eight
+runs sharing the 8 cores), against a budget of 210 CPU minutes for the whole
+CI once the model, the logic, reset and flow benches and the planted faults
+are added.
 
 | bench | runs in CI | CPU a run | CPU in CI |
 |---|---|---|---|
-| frame | 5 corners | 621 s | 52 min |
-| ac | 5 corners | 20 s | 2 min |
-| noise | 5 corners | 20 s | 2 min |
-| loop | 5 corners | 30 s | 3 min |
-| servo | 5 corners | 172 s | 14 min |
-| startup | 5 corners | 173 s | 14 min |
-| trim | 30 samples at tt | 161 s | 81 min |
-| drift | 30 samples at tt | 43 s | 21 min |
-| all | | | 189 min, 24 min on 8 cores at best |
+| frame | 5 corners | 560 s | 46.7 min |
+| trim | 30 samples at tt | 50 s | 24.9 min |
+| servo | 5 corners | 99 s | 8.3 min |
+| startup | 5 corners | 98 s | 8.2 min |
+| loop | 5 corners | 28 s | 2.4 min |
+| ac | 5 corners | 24 s | 2.0 min |
+| noise | 5 corners | 20 s | 1.7 min |
+| signoff/tilvox_stage1.toml | DRC, LVS, extraction, 5 corners, 1 fault | | under 1 min |
+| build and script tests | | | under 1 min |
+| all | | | 94 CPU minutes, 12 min 39 s on 8 cores |
 
-The whole CI run, `HOME=$(mktemp -d) bash .ci/run` in a fresh clone, took
-26 min 19 s on 8 cores and 208 CPU minutes. Inside it the frame bench took
-628 to 713 s a corner in wall time, with the other runs sharing the cores.
+The budget leaves 116 CPU minutes for the parts still to come.
