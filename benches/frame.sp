@@ -12,7 +12,7 @@
 .csparam code_time = {idle_to}
 .csparam vdd_value = {vdd}
 
-* KLU solves these long transients about a fifth faster than the default
+* KLU solves these long transients a fifth to a third faster than the default
 * sparse solver, with the same time points (the noise bench keeps the default)
 .option klu
 

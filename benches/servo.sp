@@ -8,7 +8,7 @@
 
 .csparam servo_stop = {servo_stop}
 
-* KLU solves these long transients about a fifth faster than the default
+* KLU solves these long transients a fifth to a third faster than the default
 * sparse solver, with the same time points (the noise bench keeps the default)
 .option klu
 

@@ -47,7 +47,7 @@ rin0 stored0 trim_in0 1k
 .csparam code_time = 20e-3
 .csparam vdd_value = {vdd}
 
-* KLU solves these long transients about a fifth faster than the default
+* KLU solves these long transients a fifth to a third faster than the default
 * sparse solver, with the same time points (the noise bench keeps the default)
 .option klu
 

@@ -174,7 +174,7 @@ runs sharing the cores, so they compare only within one entry.
   half-bits right. Gear integration took 230 s and 42061 points, a trtol of
   14 left the points unchanged, a 5 us step limit removed 6% of them, and an
   xmu of 0.4 removed 20% but damps the coil's ring numerically. Only KLU is
-  used, in the four long transient benches; it made the trim search on
+  used, in the frame, servo and startup benches; it made the trim search on
   operating points slower (87 s against 51 s), and it breaks .noise.
 - The trim bench first read the residual from DOUT on slow EMF ramps in a
   transient with the logic: 3375 s for 30 samples on the schematic. Steeper
