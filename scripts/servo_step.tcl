@@ -98,13 +98,12 @@ proc servo_step::after_done {columns} {
     }
     set from [expr {$rise + $after_done}]
     set step [expr {[lindex $emf end] - [lindex $emf 0]}]
-    set to ""
-    foreach t $times e $emf {
-        if {abs($e - [lindex $emf 0]) > 0.05 * abs($step)} {
-            set to $t
-            break
-        }
+    if {$step == 0} {
+        error "the EMF has no step"
     }
+    set onset [expr {[lindex $emf 0] + 0.05 * $step}]
+    set to [waveform::first_crossing $times $emf $onset [expr {$step > 0 ? 1 : -1}] \
+        [lindex $times 0] [lindex $times end]]
     if {$to eq "" || $to <= $from} {
         error "the EMF steps before acquisition is over"
     }

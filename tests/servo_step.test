@@ -100,4 +100,10 @@ test servo-8 {out2 moving against the step is an error} -body {
     servo_step::evaluate $data
 } -returnCodes error -match glob -result {*did not move in the direction*}
 
+test servo-13 {an EMF with no step is an error for the quiet window too} -body {
+    set data [quiet 0.18]
+    dict set data emf [lrepeat [llength [dict get $data time]] 0.0]
+    servo_step::after_done $data
+} -returnCodes error -result {the EMF has no step}
+
 cleanupTests
