@@ -191,4 +191,8 @@ are added.
 | build and script tests | | | under 1 min |
 | all | | | 94 CPU minutes, 12 min 39 s on 8 cores |
 
+A second clean-clone run, of commit 4979ce3, gave every figure of both
+configurations unchanged in 10 min 0 s and 73 CPU minutes, with less else
+running on the machine.
+
 The budget leaves 116 CPU minutes for the parts still to come.
