@@ -20,7 +20,7 @@ cells/tilvox_feedback2.spice_GEN  := cells/gen_feedback.tcl
 benches/frame_stimulus.spice_GEN  := scripts/gen_frame_stimulus.tcl
 benches/servo_stimulus.spice_GEN  := scripts/gen_servo_stimulus.tcl
 
-.PHONY: all build netlist logic layout picture generated check-generated unit frame test crossings clean
+.PHONY: all build netlist logic layout picture plots generated check-generated unit frame test crossings clean
 .DELETE_ON_ERROR:
 
 all: frame
@@ -52,6 +52,15 @@ picture: doc/stage1_layout.png
 
 doc/stage1_layout.png: $(GDS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
+
+# The datasheet's plots are drawn from the run folders of the last
+# `make test` and from the table of `make ber`; gnuplot is installed if absent.
+PLOT_SPEC ?= $(BUILD)/signoff/tilvox/spec
+BER_TABLE ?= $(BUILD)/ber/ber.txt
+
+plots:
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
+	tclsh scripts/plots.tcl $(PLOT_SPEC) $(BER_TABLE) doc
 
 $(VVP): sim/tilvox_trim_cosim.sv rtl/tilvox_trim.sv
 	@mkdir -p $(dir $@)
@@ -90,6 +99,39 @@ test: build unit
 	for pid in $$pids; do wait $$pid || status=1; done; \
 	for config in $(CONFIGS); do cat $(BUILD)/$$(basename $$config .toml).log; done; \
 	echo "signoff/pending:"; cat signoff/pending; exit $$status
+
+# MODEL
+# The Verilog-A chain, loaded by every simulation of signoff/tilvox.toml.
+# make ber (outside CI) sweeps frame and bit errors against the EMF with it.
+MODEL_OSDI := $(BUILD)/model/tilvox_chain.osdi
+.PHONY: model ber
+build: model
+model: $(MODEL_OSDI)
+
+$(MODEL_OSDI): model/tilvox_chain.va
+	@mkdir -p $(dir $@)
+	openvaf -o $@ $<
+
+ber: build
+	@command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	tclsh scripts/ber.tcl $(BUILD)/ber
+
+# LOGIC BENCHES
+# The trim logic's self-checking bench and its reset test, in Icarus.
+.PHONY: logic-bench reset-bench
+
+logic-bench:
+	tclsh scripts/trim_bench.tcl logic
+
+reset-bench:
+	tclsh scripts/trim_bench.tcl reset
+
+# FLOW
+# tilvox_trim through the stock OpenROAD flow into build/flow, then its final
+# checks; NUM_CORES (default 2) goes to the flow.
+.PHONY: flow
+flow:
+	tclsh scripts/flow.tcl
 
 # CROSSINGS
 # Outside CI: each block's short bench and the chain's ac and loop benches at

@@ -18,7 +18,7 @@
 
 .control
 set num_threads=1
-save v(dout) v(emf) v(vref) v(vdd) v(clk) v(trim_done) v(xdut.hold) v(trim_code5) v(trim_code4) v(trim_code3)
+save v(dout) v(emf) v(vref) v(vdd) v(xdut.xanalog.out2) v(clk) v(trim_done) v(xdut.hold) v(trim_code5) v(trim_code4) v(trim_code3)
 + v(trim_code2) v(trim_code1) v(trim_code0) i(vsupply) i(vbias_supply)
 tran 1u $&frame_stop 0 2u
 
@@ -36,9 +36,10 @@ let vdd = v(vdd)
 let done = v(trim_done)
 let clk = v(clk)
 let hold = v(xdut.hold)
+let out2 = v(xdut.xanalog.out2) - v(vref)
 set wr_singlescale
 set wr_vecnames
 option numdgt=7
-wrdata frame.dat dout emf vdd done clk hold
+wrdata frame.dat dout emf vdd done clk hold out2
 .endc
 .end

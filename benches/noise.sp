@@ -24,5 +24,15 @@ echo "vn_4k_nv = $&spot"
 noise v(xdut.out2, vref) vemf dec 50 500 20k
 let integrated = inoise_total * 1e6
 echo "vn_int_uv = $&integrated"
+
+* SPECTRUM FOR THE DATASHEET
+* Referred to the EMF, and at out2. Each noise run leaves its spectrum in the
+* plot before its totals.
+noise v(xdut.out2, vref) vemf dec 20 10 1meg
+setplot previous
+set wr_singlescale
+set wr_vecnames
+option numdgt=7
+wrdata noise.dat inoise_spectrum onoise_spectrum
 .endc
 .end

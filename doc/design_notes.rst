@@ -106,6 +106,19 @@ Servo
   as row servo_quiet_after_done on the pending list: tying ptop to VREF while
   hold is asserted would push microamps of fold current through the hold
   switch and move the C node, so the start-up aid needs its own design.
+- The start-up aid is two nref units (31 nA) that pull ptop down through a
+  switch gated by HOLD (MN40, MN41A, MN41B). Hold is asserted from power-up
+  until RST_N is released, and 31 nA takes the 25 pF of ptop down by 0.5 V in
+  0.4 ms, so the core is awake and balanced when hold falls. The fold
+  sources then carry up to 40 times their current until ptop has risen back
+  (about 2.5 ms by a hand estimate, not simulated on its own), but they do
+  so on both sides alike, so the C node sees no step. The current in hold returns through the cascodes and the C node's
+  mirror, and only its mismatch reaches the hold switch. With RST_N released
+  at 0.5 ms and neither search nor load, out2 after TRIM_DONE now reads 5.0,
+  2.7, 10.0, 3.3 and 13.7 mV at tt, ss_cold, ss_hot, ff_cold and ff_hot
+  against 182 to 223 mV before (servo bench, stage1 extracted). The startup
+  bench settles in 1.60 to 2.10 ms, where ss_cold took 9.92 ms and ff_cold
+  9.27 ms, because the core no longer wakes late after the load either.
 
 Bias
 ----

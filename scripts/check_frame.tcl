@@ -85,6 +85,63 @@ proc check_frame::edge_margin {times dout thresholds samples from to} {
     return $margin
 }
 
+# One frame of a run: the EMF checked at every half-bit centre against the
+# frame's levels, the chain delay from its preamble, and DOUT sampled at each
+# half-bit centre after that delay. Returns a dict with correct (half-bits
+# right), sent and sampled (strings of 0 and 1, sampled empty where DOUT did
+# not follow the preamble at all), and delay and margin (seconds) where found.
+proc check_frame::frame {times dout emf vdd thresholds frame} {
+    set name [dict get $frame name]
+    set half [dict get $frame half]
+    set start [dict get $frame start]
+    set amplitude [dict get $frame amplitude]
+
+    set k 0
+    foreach level [dict get $frame levels] {
+        set t [expr {$start + ($k + 0.5) * $half}]
+        set value [waveform::value_at $times $emf $t]
+        if {abs($value - $level * $amplitude) > 0.05 * $amplitude} {
+            error "EMF in frame $name half-bit $k is $value, not [expr {$level * $amplitude}]"
+        }
+        incr k
+    }
+
+    set result [dict create correct 0 sampled ""]
+    set sent ""
+    foreach level [dict get $frame levels] {
+        append sent [expr {$level > 0}]
+    }
+    dict set result sent $sent
+    set delays [preamble_delays $times $dout $thresholds $frame]
+    if {[llength $delays] == 0} {
+        return $result
+    }
+    set delay [expr {[::tcl::mathop::+ {*}$delays] / [llength $delays]}]
+    dict set result delay $delay
+    set correct 0
+    set sampled ""
+    set samples {}
+    set k 0
+    foreach level [dict get $frame levels] {
+        set t [expr {$start + ($k + 0.5) * $half + $delay}]
+        lappend samples $t
+        set bit [logic_at $times $dout $vdd $t]
+        append sampled $bit
+        if {$bit == ($level > 0)} {
+            incr correct
+        }
+        incr k
+    }
+    dict set result correct $correct
+    dict set result sampled $sampled
+    set margin [edge_margin $times $dout $thresholds $samples $start \
+        [expr {[dict get $frame stop] + $delay + $half}]]
+    if {$margin ne ""} {
+        dict set result margin $margin
+    }
+    return $result
+}
+
 # Returns a dict of figures. A frame whose preamble DOUT did not follow at all
 # was not received: all its half-bits count as wrong and it has no delay.
 # Where decoded_name is given, that variable of the caller gets a line a frame
@@ -108,48 +165,16 @@ proc check_frame::evaluate {columns {decoded_name ""}} {
     set total 0
     foreach frame [frames::schedule] {
         set name [dict get $frame name]
-        set half [dict get $frame half]
-        set start [dict get $frame start]
-        set amplitude [dict get $frame amplitude]
-
-        set k 0
-        foreach level [dict get $frame levels] {
-            set t [expr {$start + ($k + 0.5) * $half}]
-            set value [waveform::value_at $times $emf $t]
-            if {abs($value - $level * $amplitude) > 0.05 * $amplitude} {
-                error "EMF in frame $name half-bit $k is $value, not [expr {$level * $amplitude}]"
-            }
-            incr k
+        set result [frame $times $dout $emf $vdd $thresholds $frame]
+        if {[dict exists $result delay]} {
+            dict set figures delay_${name}_us [format %.2f [expr {[dict get $result delay] * 1e6}]]
         }
-
-        set delays [preamble_delays $times $dout $thresholds $frame]
-        set correct 0
-        set sent ""
-        set sampled ""
-        foreach level [dict get $frame levels] {
-            append sent [expr {$level > 0}]
+        if {[dict exists $result margin]} {
+            dict set figures margin_${name}_us [format %.2f [expr {[dict get $result margin] * 1e6}]]
         }
-        if {[llength $delays] > 0} {
-            set delay [expr {[::tcl::mathop::+ {*}$delays] / [llength $delays]}]
-            dict set figures delay_${name}_us [format %.2f [expr {$delay * 1e6}]]
-            set k 0
-            set samples {}
-            foreach level [dict get $frame levels] {
-                set t [expr {$start + ($k + 0.5) * $half + $delay}]
-                lappend samples $t
-                set bit [logic_at $times $dout $vdd $t]
-                append sampled $bit
-                if {$bit == ($level > 0)} {
-                    incr correct
-                }
-                incr k
-            }
-            set margin [edge_margin $times $dout $thresholds $samples $start \
-                [expr {[dict get $frame stop] + $delay + $half}]]
-            if {$margin ne ""} {
-                dict set figures margin_${name}_us [format %.2f [expr {$margin * 1e6}]]
-            }
-        }
+        set correct [dict get $result correct]
+        set sent [dict get $result sent]
+        set sampled [dict get $result sampled]
         dict set figures ok_$name $correct
         incr total $correct
         if {$sampled eq ""} {
@@ -159,6 +184,61 @@ proc check_frame::evaluate {columns {decoded_name ""}} {
     }
     dict set figures halfbits_ok $total
     return $figures
+}
+
+# Entry for runs of the Verilog-A chain: columns time, dout, emf (the clean
+# EMF, without the noise that the run adds behind it) and vdd, and frames a
+# list of frame dicts (frames::batch). No TRIM_DONE, CLK or hold is read.
+# Bits are decoded from the sampled half-bits; a frame not received has every
+# half-bit and bit wrong. Returns frames, frame_errors (frames with any
+# half-bit wrong), halfbit_errors and bit_errors, and a list of the delays
+# found under delays.
+proc check_frame::evaluate_model {columns frames} {
+    set times [waveform::column $columns time]
+    set dout [waveform::column $columns dout]
+    set emf [waveform::column $columns emf]
+    set vdd [waveform::column $columns vdd]
+    set thresholds [waveform::halves $vdd]
+    if {[llength $frames] == 0} {
+        error "no frames to check"
+    }
+    if {[dict get [lindex $frames end] stop] + [dict get [lindex $frames end] half] > [lindex $times end]} {
+        error "the run ends at [lindex $times end] s, before its last frame"
+    }
+
+    set frame_errors 0
+    set halfbit_errors 0
+    set bit_errors 0
+    set delays {}
+    foreach frame $frames {
+        set result [frame $times $dout $emf $vdd $thresholds $frame]
+        set sent [dict get $result sent]
+        set sampled [dict get $result sampled]
+        set bits [frames::bits]
+        if {$sampled eq ""} {
+            incr frame_errors
+            incr halfbit_errors [string length $sent]
+            incr bit_errors [llength $bits]
+            continue
+        }
+        lappend delays [dict get $result delay]
+        set wrong [expr {[string length $sent] - [dict get $result correct]}]
+        if {$wrong > 0} {
+            incr frame_errors
+            incr halfbit_errors $wrong
+        }
+        set levels {}
+        foreach bit [split $sampled ""] {
+            lappend levels [expr {$bit ? 1 : -1}]
+        }
+        foreach decoded [frames::decode $levels] bit $bits {
+            if {$decoded ne $bit} {
+                incr bit_errors
+            }
+        }
+    }
+    return [dict create frames [llength $frames] frame_errors $frame_errors \
+        halfbit_errors $halfbit_errors bit_errors $bit_errors delays $delays]
 }
 
 if {[file normalize $argv0] eq [file normalize [info script]]} {

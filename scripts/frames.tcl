@@ -74,6 +74,47 @@ proc frames::schedule {} {
     return $result
 }
 
+# A batch of count frames of one amplitude and bit rate for model runs, as
+# dicts like those of schedule, named by their index from 0. The first starts
+# at first, and frame_gap separates them.
+proc frames::batch {count amplitude rate first} {
+    variable frame_gap
+    if {$count < 1 || $amplitude <= 0 || $rate <= 0} {
+        error "a batch needs frames, an amplitude and a rate"
+    }
+    set levels [halfbit_levels [bits]]
+    set half [expr {0.5 / $rate}]
+    set start $first
+    set result {}
+    for {set k 0} {$k < $count} {incr k} {
+        set stop [expr {$start + [llength $levels] * $half}]
+        lappend result [dict create name $k amplitude $amplitude rate $rate \
+            start $start half $half levels $levels stop $stop]
+        set start [expr {$stop + $frame_gap}]
+    }
+    return $result
+}
+
+# Bits of a differential Manchester frame from its half-bits (+1 or -1),
+# inverse to halfbit_levels: 1 where a bit starts on the level of the half
+# before it, 0 where it starts on the other. A bit without its transition in
+# the middle is a code violation and decodes as x.
+proc frames::decode {levels {level -1}} {
+    if {[llength $levels] % 2 != 0} {
+        error "[llength $levels] half-bits are no whole number of bits"
+    }
+    set bits {}
+    foreach {first second} $levels {
+        if {$first == $second} {
+            lappend bits x
+        } else {
+            lappend bits [expr {$first == $level ? 1 : 0}]
+        }
+        set level $second
+    }
+    return $bits
+}
+
 proc frames::end_time {} {
     variable tail
     return [expr {[dict get [lindex [schedule] end] stop] + $tail}]
@@ -98,12 +139,16 @@ proc frames::preamble_edges {frame} {
     return $edges
 }
 
-# PWL points of the EMF for every frame: zero between frames, straight
-# edges of length edge centred on each half-bit boundary.
-proc frames::emf_points {} {
+# PWL points of the EMF for every frame of the schedule (or of a batch):
+# zero between frames, straight edges of length edge centred on each
+# half-bit boundary.
+proc frames::emf_points {{frames ""}} {
     variable edge
+    if {$frames eq ""} {
+        set frames [schedule]
+    }
     set points [list 0 0]
-    foreach frame [schedule] {
+    foreach frame $frames {
         set amplitude [dict get $frame amplitude]
         set half [dict get $frame half]
         set start [dict get $frame start]

@@ -103,10 +103,21 @@ built GDS.
   `PYTHON_EXE`).
 - `make crossings` runs the block benches and the chain's ac and loop
   benches at the crossings of the TILVOX crossing runs note, outside CI.
+- `make logic-bench`, `make reset-bench` and `make flow` run the trim
+  logic's testbench, its reset test and its OpenROAD flow (into
+  build/logic, build/reset and build/flow) as the CI does.
+- `make ber` sweeps frame and bit errors against EMF amplitude on the
+  Verilog-A model, outside CI (TILVOX datasheet, section Sensitivity).
+- `make plots` draws the datasheet's plots into doc/ from the run folders
+  of the last `make test` and the table of `make ber`, with gnuplot, which
+  it installs if absent.
 
-Tools: xschem 3.4, ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13,
-Magic 8.3, netgen and KLayout (used by signoff for the drawn first stage),
-Tcl 8.6 with tcltest, GNU make, the sky130A PDK under `PDK_ROOT`, and
+Tools: xschem 3.4, ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF for
+the model, Icarus Verilog 13, Magic 8.3, netgen and KLayout (used by signoff
+for the drawn first stage), Yosys and OpenROAD with OpenROAD-flow-scripts
+under `FLOW_HOME` for the trim logic's flow, Tcl 8.6 with tcltest and
+tcllib, GNU make, gnuplot for the plots only, the sky130A PDK under
+`PDK_ROOT`, and
 `signoff`, the sign-off command of this machine. Only a last line of
 `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
 everything that failed is on the pending list. In the CI run above
@@ -137,12 +148,9 @@ cycles with TRIM_IN stable. The search asserts hold, sets code 32, waits four
 cycles and decides each bit, MSB first, on the third edge after its trial:
 22 cycles, 2.2 ms at 10 kHz.
 
-The servo's gm1 core needs 6 to 9 ms after the supply comes up to bias
-itself. After a search or a load that starts within the first milliseconds
-it wakes inside the acquisition window. When RST_N is released earlier than
-that and the part is neither searched nor loaded, TRIM_DONE rises before the
-core has woken, and out2 jumps by up to 0.22 V about a millisecond later
-(row servo_quiet_after_done, not met yet).
+While hold is asserted, a start-up aid in the servo pulls the gate of its
+gm1 core's fold sources down with 31 nA, so the core is biased before hold
+falls, from power-up (RST_N low) as after a search or a load.
 
 ## Benches
 
@@ -170,6 +178,10 @@ values. The EMF steps between -A and +A with 10 us edges.
 | startup | 3 mV of planted offset searched at a first power-up, the code stored by the bench, a power cycle, RST_N released and the code loaded |
 | trim | per mismatch sample on operating points, servo held: the offset at code 32, the search, the residual at 27 C and 1.80 V, then the same code at -40 and 85 C at both supply limits |
 | stage1_loop | amp1's loop gain in the extracted stage1, loaded by stage2 (signoff/tilvox_stage1.toml) |
+| model | command: block runs at the corner (each stage's AC, the servo's gm1, gm2 and capacitor, amp1's noise, the slicer), the Verilog-A chain set from them, and the transistor chain's gain at 4 kHz for comparison |
+| logic | command, no corners: self-checking SystemVerilog testbench of tilvox_trim in Icarus, around a behavioural chain and slicer with a 60 us settling delay |
+| reset | command, no corners: every input unknown, RST_N low, any unknown output counted |
+| flow | command, no corners: tilvox_trim through OpenROAD-flow-scripts for sky130hd (slow and fast Liberty, 5% derate), then DRC, antenna, electrical and slack at each corner alone |
 
 ## CPU time
 
