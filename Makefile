@@ -54,13 +54,14 @@ doc/stage1_layout.png: $(GDS) scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 # The datasheet's plots are drawn from the run folders of the last
-# `make test` and from the table of `make ber`; gnuplot is installed if absent.
+# `make test`, and the plot of `make ber` is copied; gnuplot is installed if
+# absent.
 PLOT_SPEC ?= $(BUILD)/signoff/tilvox/spec
-BER_TABLE ?= $(BUILD)/ber/ber.txt
+BER_PLOT  ?= $(BUILD)/ber/ber.png
 
 plots:
 	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
-	tclsh scripts/plots.tcl $(PLOT_SPEC) $(BER_TABLE) doc
+	tclsh scripts/plots.tcl $(PLOT_SPEC) $(BER_PLOT) doc
 
 $(VVP): sim/tilvox_trim_cosim.sv rtl/tilvox_trim.sv
 	@mkdir -p $(dir $@)
@@ -113,7 +114,7 @@ $(MODEL_OSDI): model/tilvox_chain.va
 	openvaf -o $@ $<
 
 ber: build
-	@command -v gnuplot > /dev/null || apt-get install -y gnuplot-nox
+	@command -v gnuplot >/dev/null 2>&1 || { apt-get update -q && DEBIAN_FRONTEND=noninteractive apt-get install -y -q gnuplot-nox; }
 	tclsh scripts/ber.tcl $(BUILD)/ber
 
 # LOGIC BENCHES

@@ -223,3 +223,39 @@ Benches
 - Tian's formula divided by zero for a driver with no output impedance
   (all injected current into the driver). Its numerator and denominator are
   now multiplied by the injected current's share, which removes the pole.
+
+Model
+-----
+
+- The first block decks of the model bench gave stage1 and stage2 one VREF
+  network. Stage2's signal current through Rf2 and Rg2 moved that VREF by
+  about 70 times stage1's input, which mixed amp1's common-mode gain in, and
+  stage1's gain read 1.5% low from 300 Hz to 10 kHz. Stage2 and its loads
+  now have their own VREF network, and stage1 reads a clean single pole.
+  The same coupling is present in the transistor chain, where the model has
+  none, and it is most of the 0.08 to 0.11 dB that model_gain reads.
+- With gm1 as a plain transconductance, the model's lower edge read 154.6 Hz
+  against 143 Hz at tt. The servo's OTA has a pole of its own near 2.1 kHz,
+  which the bench now reads from gm1's phase at 1 kHz and the model
+  carries, so the model's edge is 3 to 4% above the transistors' at every
+  corner.
+- A capacitor node with no leak made the model's matrix singular whenever a
+  stage limit clipped in the first Newton iteration. The model takes the
+  leak that the servo block shows (about 6 pS), and the bench refuses a
+  zero leak.
+- trnoise cannot be seeded in these runs, so make ber synthesises its noise
+  in Tcl from fixed seeds and feeds it to ngspice as PWL files at 1 us
+  points.
+
+Trim logic
+----------
+
+- The reset test first counted unknown outputs with a negated test, which
+  is not true for x, so an unknown output passed. Every check now compares
+  with ``!== 1'b1``.
+- In Icarus 13, ``$isunknown`` of a concatenation returned 1 with every bit
+  known, so both testbenches reduce with ``^`` and compare with x instead.
+- In the flow's final checks, ``sta::max_fanout_violation_count`` crashed
+  openroad when it was the first check of a session. The checks run
+  ``report_check_types`` for slew, capacitance and fanout first, as the
+  flow's own report script does.

@@ -169,3 +169,44 @@ Review of the first circuit
        generator and listed as a leaf.
      - every bench of signoff/tilvox.toml on the extracted stage1; a unit
        test that no bench or upper level places a child of stage1.
+   * - C6
+     - Once stage1 is extracted, a circuit fault planted in amp1's, the
+       DAC's or stage1's schematic reaches no bench. A fault aimed at
+       model_gain can never fail, because the model takes its parameters
+       from the faulty blocks.
+     - blocks two of the four planted faults
+     - Circuit faults go into blocks that stay schematic. The servo's
+       capacitor drawn at half its area moves lower_edge to 389 Hz at
+       ff_cold on the transistors, and the model's own lower edge with it,
+       so two named entries with the same patch aim at lower_edge and at
+       the project row model_lower_edge. amp2's Miller capacitor CC2
+       returned to MIR instead of GN drops pm_amp2 to 26 deg at tt and at
+       ff_cold. Returned to GP instead, it left pm_amp2 at 89.6 deg,
+       because the class-AB pair joins GP and GN, so that slip is not the
+       planted one.
+     - [[fault]] entries of signoff/tilvox.toml on lower_edge,
+       model_lower_edge and pm_amp2.
+   * - C7
+     - The error sweep's noise referred to the EMF over 1 Hz to 10 MHz
+       grows as (f/f0)^2 above the coil's resonance, so it can be neither
+       synthesised nor decoded, and a flat source at the EMF would be
+       multiplied by the coil's Q.
+     - blocks make ber, or gives a wrong sensitivity
+     - make ber refers the .noise at out2 to amp1's input, through the
+       chain's gain from INP, and injects it behind the coil, synthesised
+       from fixed seeds at 1 us points up to 500 kHz, with the coil
+       resistor's own noise at the EMF. Before the sweep it reproduced the
+       out2 noise of .noise within 0.2% at tt (89.6 against 89.5 mV) and
+       at ff_hot (104.4 against 104.3 mV). The half-bit checker has an
+       entry for model runs with no TRIM_DONE or CLK column.
+     - make ber, with its check against .noise recorded in the datasheet.
+   * - C8
+     - The six leaf schematics are grids of devices joined only by net
+       labels, so the drawing shows no topology to a reader.
+     - minor (readability)
+     - Later work: each leaf is to be redrawn with wires once the
+       specification stands, with LVS of stage1 and the benches showing
+       that no netlist moved. It is not done yet, because a redraw of
+       six schematics at this point would rerun every bench for no change
+       in the circuit.
+     - later work, not run.

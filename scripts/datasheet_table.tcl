@@ -134,8 +134,9 @@ foreach name $order {
         set typ [number $typical($name)]
     }
     set over [expr {[info exists sampled($name)] ? "[llength $list] samples" : "[llength $list] corners"}]
+    set from [source_of [dict get $row figure]]
     if {[llength $list] == 1} {
-        set over "tt only"
+        set over [expr {$from in {RTL "routed logic"} ? "one run" : "tt only"}]
     }
     lappend lines \
         "   * - $about" \
@@ -145,7 +146,7 @@ foreach name $order {
         "     - [number [lindex $list end]]" \
         "     - $units($name)" \
         "     - [join $limit { }]" \
-        "     - [source_of [dict get $row figure]], $over"
+        "     - $from, $over"
 }
 
 set handle [open $out_path w]

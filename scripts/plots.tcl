@@ -1,17 +1,17 @@
 #!/usr/bin/env tclsh
-# Usage: tclsh scripts/plots.tcl SPEC_DIR BER_TABLE OUT_DIR
+# Usage: tclsh scripts/plots.tcl SPEC_DIR BER_PLOT OUT_DIR
 # Draws the datasheet's plots with gnuplot from the run folders of a signoff
-# run (SPEC_DIR holds BENCH/CORNER/) and from the table of make ber.
+# run (SPEC_DIR holds BENCH/CORNER/), and takes the plot of make ber.
 
 set here [file dirname [info script]]
 source [file join $here waveform.tcl]
 source [file join $here frames.tcl]
 
 if {[llength $argv] != 3} {
-    puts stderr "usage: tclsh scripts/plots.tcl SPEC_DIR BER_TABLE OUT_DIR"
+    puts stderr "usage: tclsh scripts/plots.tcl SPEC_DIR BER_PLOT OUT_DIR"
     exit 2
 }
-lassign $argv spec_dir ber_table out_dir
+lassign $argv spec_dir ber_plot out_dir
 if {[auto_execok gnuplot] eq ""} {
     puts stderr "gnuplot is not installed (make plots installs it)"
     exit 1
@@ -120,42 +120,10 @@ gnuplot $work frame [string cat "set terminal pngcairo size 760,620 font \",10\"
     "unset multiplot\n"]
 
 # BIT ERRORS
-# The table of make ber: one row a corner, rate and amplitude, with the frame
-# and bit error rates.
-set handle [open $ber_table r]
-set rows [split [string trim [read $handle]] \n]
-close $handle
-set header [lindex $rows 0]
-foreach name {corner rate amplitude_uv frame_error_rate bit_error_rate} {
-    set index($name) [lsearch -exact $header $name]
-    if {$index($name) < 0} {
-        puts stderr "$ber_table has no column $name"
-        exit 1
-    }
-}
-set series [dict create]
-foreach row [lrange $rows 1 end] {
-    set key "[lindex $row $index(corner)] [expr {[lindex $row $index(rate)] / 1000}] kbit/s"
-    set rate [lindex $row $index(frame_error_rate)]
-    # a rate of zero has no place on a log axis
-    if {$rate > 0} {
-        dict lappend series $key [list [lindex $row $index(amplitude_uv)] $rate]
-    }
-}
-set curves {}
-set number 0
-dict for {key points} $series {
-    lappend curves [curve $work ber_[incr number] [lsort -real -index 0 $points] $key linespoints]
-}
-if {$curves eq ""} {
-    puts stderr "$ber_table has no frame errors to plot"
+# make ber draws its own plot of the model's frame errors; it is taken as
+# it is.
+if {![file exists $ber_plot]} {
+    puts stderr "no plot $ber_plot (run make ber)"
     exit 1
 }
-gnuplot $work ber [string cat $terminal \
-    "set output '[file join $out_dir plot_ber.png]'\n" \
-    "set logscale y\nset grid\nset yrange \[1e-4:1\]\n" \
-    "set xlabel 'EMF amplitude (uV)'\nset ylabel 'frame error rate'\n" \
-    "set title 'Frame errors against amplitude, model (estimate), 1,000 frames a point'\n" \
-    "set arrow from graph 0, first 1e-3 to graph 1, first 1e-3 nohead dashtype 2\n" \
-    [footer "make ber"] \
-    "plot [join $curves {, }]\n"]
+file copy -force $ber_plot [file join $out_dir plot_ber.png]

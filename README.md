@@ -24,30 +24,37 @@ trim leaves and sets the lower band edge. It runs from 1.71 to 1.89 V over
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 6aa8e6d
+Every figure below comes from the clean-clone CI run of commit b3b535e
 (`HOME=$(mktemp -d) bash .ci/run`), which simulated the extracted first
 stage (tilvox_stage1, drawn in Magic) with the rest of the chain as
 schematic with estimated wire loads, at all five corners of `make test`: tt
 (1.80 V, 27 C), ss and ff at both temperature ends, with VDD at 1.71 V on ss
-and 1.89 V on ff. The source column says which netlist the row read.
+and 1.89 V on ff. Both configurations ended SIGNOFF PASS. The source column
+says which netlist or model the row read. The TILVOX datasheet gives min,
+typ and max of every row from the same run.
 
 | row | limit | tt | worst (corner) | source | bench |
 |---|---|---|---|---|---|
 | function_typical, function | 200 of 200 half-bits | 200 | 200 at every corner | extracted stage1 | frame |
 | frame_20u_4k, frame_20u_2k | 50 of 50 half-bits | 50, 50 | 50 at every corner | extracted stage1 | frame |
-| supply_current | at most 90 uA | 58.8 uA | (tt only) | extracted stage1 | frame (idle window, VDD and IBIAS) |
+| supply_current | at most 90 uA | 58.4 uA | (tt only) | extracted stage1 | frame (idle window, VDD and IBIAS) |
 | chain_gain | at least 86 dB | 88.05 dB | 87.96 dB (ss_hot) | extracted stage1 | ac |
 | upper_edge | at least 20 kHz | 42.9 kHz | 30.8 kHz (ss_hot) | extracted stage1 | ac |
 | lower_edge | at most 300 Hz | 143 Hz | 205 Hz (ff_cold) | extracted stage1 | ac |
 | input_noise | at most 35 nV/rtHz | 19.1 nV/rtHz | 22.2 nV/rtHz (ff_hot) | extracted stage1 | noise |
 | noise_integrated (stretch) | at most 4 uV rms | 2.53 uV rms | 2.94 uV rms (ff_hot) | extracted stage1 | noise |
 | residual_offset | at most 200 uV | 2.3 to 151.3 uV over 30 samples | 151.3 uV (sample 19) | extracted stage1 | trim |
-| pm_amp1 | at least 50 deg | 89.4 deg at 51.3 kHz | 89.0 deg (ss_cold) | extracted stage1 | loop |
+| pm_amp1 | at least 50 deg | 89.4 deg | 89.0 deg (ss_cold) | extracted stage1 | loop |
 | pm_amp1 (signoff/tilvox_stage1.toml) | at least 50 deg | 88.7 deg | 88.4 deg (ss_cold) | extracted stage1 | stage1_loop |
-| pm_amp2 | at least 50 deg | 88.8 deg at 52.0 kHz | 88.6 deg (ss_cold) | extracted stage1 | loop |
-| servo_overshoot | at most 0.1% | 0.000% of a 246 mV peak | 0.002% (ss_hot) | extracted stage1 | servo |
-| startup | at most 20 ms | 2.22 ms | 9.92 ms (ss_cold) | extracted stage1 | startup |
-| model_gain, logic_bench, reset_unknown, flow_violations, slack rows | | not built yet | | | pending |
+| pm_amp2 | at least 50 deg | 88.8 deg | 88.6 deg (ss_cold) | extracted stage1 | loop |
+| servo_overshoot | at most 0.1% | 0.000% | 0.002% (ss_hot) | extracted stage1 | servo |
+| startup | at most 20 ms | 2.10 ms | 2.10 ms (tt) | extracted stage1 | startup |
+| model_gain | at most 1 dB | 0.095 dB | 0.110 dB (ff_hot) | model against extracted stage1 | model |
+| logic_bench | no failure | 0 of 252 cases | | RTL | logic |
+| reset_unknown | no unknown output | 0 | | RTL | reset |
+| flow_violations | none | 0 | | routed tilvox_trim | flow |
+| setup_slack_slow, setup_slack_fast | at least 0 ns | 89,996.6 and 89,999.0 ns | | routed tilvox_trim | flow |
+| hold_slack_slow, hold_slack_fast | at least 0 ns | 0.361 and 0.144 ns | | routed tilvox_trim | flow |
 
 The ac bench also prints the highest gain above the 20 kHz band, from a
 sweep of 60 to 180 kHz in 250 Hz steps: the coil's resonance at 107.2 kHz
@@ -66,18 +73,27 @@ review):
 
 | row | limit | tt | worst | source | bench |
 |---|---|---|---|---|---|
-| residual_servo_held | servo capacitor within 5 mV of VREF | 0.0004 mV worst of 30 samples | | extracted stage1 | trim |
+| model_lower_edge | at most 300 Hz | 147 Hz | 211 Hz (ff_cold) | model | model |
+| residual_servo_held | servo capacitor within 5 mV of VREF | 0.016 mV worst of 30 samples | | extracted stage1 | trim |
 | frame_hold_through_search | hold not released before TRIM_START falls | 0 ms | 0 ms at every corner | extracted stage1 | frame |
 | frame_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.40 ms before | 0.40 ms at every corner | extracted stage1 | frame |
+| servo_quiet_after_done | out2 within 50 mV of VREF after TRIM_DONE | 5.0 mV | 13.7 mV (ff_hot) | extracted stage1 | servo |
 | startup_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.50 ms before | 0.50 ms at every corner | extracted stage1 | startup |
 | trimmed_drift | at most 800 uV | 11.5 to 192.1 uV over 30 samples | 192.1 uV (sample 4) | extracted stage1 | trim |
-| trimmed_drift_servo | out2 within 50 mV of VREF | 4.0 to 28.4 mV over 30 samples | 28.4 mV (sample 10) | extracted stage1 | trim |
-| servo_quiet_after_done | out2 within 50 mV of VREF after TRIM_DONE | 182 mV | 223 mV (ff_cold), missed at four corners | extracted stage1 | servo, pending |
+| trimmed_drift_servo | out2 within 50 mV of VREF | 4.0 to 28.5 mV over 30 samples | 28.5 mV (sample 10) | extracted stage1 | trim |
 
-servo_quiet_after_done is missed: when RST_N is released 0.5 ms after the
-supply and the part is neither searched nor loaded, the servo's gm1 core
-wakes only after the acquisition window and kicks out2 (TILVOX design notes,
-section Servo). It stands in signoff/pending.
+Planted faults, each caught in that run: the servo's capacitor at half its
+area (lower_edge 389 Hz and model_lower_edge 399 Hz at ff_cold), amp2's
+Miller capacitor CC2 on MIR instead of GN (pm_amp2 24.9 to 27.5 deg), the
+trim decision on the second edge (968 failures of the logic bench), and
+stage1's summing wire on the wrong Rf node (LVS).
+
+`make ber` ran once, outside CI, on the model with its noise estimated from
+.noise (seeds 4001 to 4010 and 2001 to 2010, 1,000 frames a point): a frame
+error rate of 1e-3 lies between 13 and 16 uV at tt at both rates and at
+ff_hot at 4 kbit/s, and between 16 and 20 uV at ff_hot at 2 kbit/s, with no
+frame error at 20 uV. The TILVOX datasheet has the
+table, the plots and the trim procedure.
 
 ## Stage1 layout
 
@@ -117,12 +133,11 @@ the model, Icarus Verilog 13, Magic 8.3, netgen and KLayout (used by signoff
 for the drawn first stage), Yosys and OpenROAD with OpenROAD-flow-scripts
 under `FLOW_HOME` for the trim logic's flow, Tcl 8.6 with tcltest and
 tcllib, GNU make, gnuplot for the plots only, the sky130A PDK under
-`PDK_ROOT`, and
-`signoff`, the sign-off command of this machine. Only a last line of
-`SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN` means that
-everything that failed is on the pending list. In the CI run above
-signoff/tilvox_stage1.toml ended SIGNOFF PASS and signoff/tilvox.toml
-SIGNOFF OPEN.
+`PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a
+last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
+means that everything that failed is on the pending list. In the CI run
+above both signoff/tilvox_stage1.toml and signoff/tilvox.toml ended
+SIGNOFF PASS, with an empty pending list.
 
 ## Ports
 
@@ -185,26 +200,27 @@ values. The EMF steps between -A and +A with 10 us edges.
 
 ## CPU time
 
-CPU time of each run in the CI run above (one ngspice thread a run, eight
-runs sharing the 8 cores), against a budget of 210 CPU minutes for the whole
-CI once the model, the logic, reset and flow benches and the planted faults
-are added.
+The CI run above took 17 min 33 s on 8 cores and 101 CPU minutes (user and
+system time of `bash .ci/run` and all it started), against a budget of 210
+CPU minutes and an aim of 30 minutes. `make ber` was running on two more
+cores during that run. The times a run below are wall-clock times of each
+run folder, with up to ten processes sharing the 8 cores, so they are upper
+bounds of its CPU time; their sum (129 minutes) is larger than the CPU time
+for that reason.
 
-| bench | runs in CI | CPU a run | CPU in CI |
+| bench | runs in CI | time a run | sum |
 |---|---|---|---|
-| frame | 5 corners | 560 s | 46.7 min |
-| trim | 30 samples at tt | 50 s | 24.9 min |
-| servo | 5 corners | 99 s | 8.3 min |
-| startup | 5 corners | 98 s | 8.2 min |
-| loop | 5 corners | 28 s | 2.4 min |
-| ac | 5 corners | 24 s | 2.0 min |
-| noise | 5 corners | 20 s | 1.7 min |
+| frame | 5 corners | 817 s | 68.1 min |
+| trim | 30 samples at tt | 60 s | 29.8 min |
+| startup | 5 corners | 117 s | 9.7 min |
+| servo | 5 corners | 103 s | 8.6 min |
+| ac | 5 corners | 34 s | 2.8 min |
+| loop | 5 corners | 32 s | 2.7 min |
+| model | 5 corners | 29 s | 2.4 min |
+| noise | 5 corners | 29 s | 2.4 min |
+| flow | once, 2 cores | 51 s | 0.8 min |
+| logic, reset | once | under 1 s | |
+| four planted faults of signoff/tilvox.toml | their rows at 5 corners | | 62 s wall |
 | signoff/tilvox_stage1.toml | DRC, LVS, extraction, 5 corners, 1 fault | | under 1 min |
 | build and script tests | | | under 1 min |
-| all | | | 94 CPU minutes, 12 min 39 s on 8 cores |
-
-A second clean-clone run, of commit 4979ce3, gave every figure of both
-configurations unchanged in 10 min 0 s and 73 CPU minutes, with less else
-running on the machine.
-
-The budget leaves 116 CPU minutes for the parts still to come.
+| all | | | 101 CPU minutes, 17 min 33 s on 8 cores |
