@@ -364,6 +364,9 @@ of the macro is not drawn yet.
 
 .. image:: stage1_layout.png
 
+The picture is drawn by scripts/layout_png.py (`make picture`) from the
+built GDS, in the kit's KLayout layer colours.
+
 Plots
 -----
 

@@ -224,3 +224,7 @@ for that reason.
 | signoff/tilvox_stage1.toml | DRC, LVS, extraction, 5 corners, 1 fault | | under 1 min |
 | build and script tests | | | under 1 min |
 | all | | | 101 CPU minutes, 17 min 33 s on 8 cores |
+
+A second clean-clone run, of commit 139c77b (documents, plots, their scripts
+and two unit tests on top of b3b535e), with nothing else running, took 10 min 56 s and
+80 CPU minutes, and every figure of both configurations was unchanged.
