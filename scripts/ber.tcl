@@ -128,14 +128,6 @@ proc ber::noise_command {folder} {
     return [list [file join $folder noise_spectrum.log] "cd '$folder' && ngspice -b '$deck'"]
 }
 
-proc ber::temperature {folder} {
-    set handle [open [file join $folder corner.spice] r]
-    set text [read $handle]
-    close $handle
-    regexp {\.temp\s+(\S+)} $text -> value
-    return $value
-}
-
 # out2 noise of the transistor chain from 1 Hz to 10 MHz, the coil resistor's
 # share (4kTR through the EMF's gain) added to the chain's own, the gain at
 # the reference frequency, and their ratio: the EMF that equals the noise.
@@ -150,7 +142,7 @@ proc ber::noise_figures {folder} {
     }
     set out2 [waveform::column $noise out2]
     set gains [waveform::column $gain gain]
-    set thermal [expr {[ber_noise::thermal $coil_resistance [temperature $folder]] ** 2}]
+    set thermal [expr {[ber_noise::thermal $coil_resistance [model_deck::corner_value $folder temp]] ** 2}]
     set power 0.0
     set band 0.0
     set count [llength $frequencies]

@@ -21,21 +21,6 @@ namespace eval ber_batch {
     variable coil_resistance 10.0
 }
 
-proc ber_batch::corner_value {folder name} {
-    set handle [open [file join $folder corner.spice] r]
-    set text [read $handle]
-    close $handle
-    if {$name eq "temp"} {
-        set pattern {\.temp\s+(\S+)}
-    } else {
-        set pattern "\\.param\\s+$name\\s*=\\s*(\\S+)"
-    }
-    if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
-        error "corner.spice in $folder gives no $name"
-    }
-    return $value
-}
-
 # The two noise series of a run of duration seconds, written beside the deck.
 proc ber_batch::noise_files {folder work seed duration} {
     variable step
@@ -44,7 +29,7 @@ proc ber_batch::noise_files {folder work seed duration} {
     set count [expr {int(ceil($duration / $step)) + 2}]
     lassign [ber_noise::synthesise $count $step $seed [waveform::column $spectrum frequency] \
         [waveform::column $spectrum input] \
-        [ber_noise::thermal $coil_resistance [corner_value $folder temp]]] amp coil
+        [ber_noise::thermal $coil_resistance [model_deck::corner_value $folder temp]]] amp coil
     ber_noise::write_series [file join $work amp_noise.txt] $step $amp
     ber_noise::write_series [file join $work coil_noise.txt] $step $coil
 }

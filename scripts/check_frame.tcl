@@ -210,11 +210,11 @@ proc check_frame::evaluate_model {columns frames} {
     set halfbit_errors 0
     set bit_errors 0
     set delays {}
+    set bits [frames::bits]
     foreach frame $frames {
         set result [frame $times $dout $emf $vdd $thresholds $frame]
         set sent [dict get $result sent]
         set sampled [dict get $result sampled]
-        set bits [frames::bits]
         if {$sampled eq ""} {
             incr frame_errors
             incr halfbit_errors [string length $sent]

@@ -54,16 +54,15 @@ proc frames::halfbit_levels {bits {level -1}} {
     return $levels
 }
 
-# One dict per frame: name, amplitude, rate, start, half (half-bit time),
-# levels and stop. Frames follow each other with frame_gap between them.
-proc frames::schedule {} {
-    variable frame_list
-    variable first_frame
+# One dict per entry {name amplitude rate}: name, amplitude, rate, start,
+# half (half-bit time), levels and stop. The first frame starts at first, and
+# the others follow with frame_gap between them.
+proc frames::sequence {entries first} {
     variable frame_gap
     set levels [halfbit_levels [bits]]
-    set start $first_frame
+    set start $first
     set result {}
-    foreach entry $frame_list {
+    foreach entry $entries {
         lassign $entry name amplitude rate
         set half [expr {0.5 / $rate}]
         set stop [expr {$start + [llength $levels] * $half}]
@@ -74,25 +73,24 @@ proc frames::schedule {} {
     return $result
 }
 
-# A batch of count frames of one amplitude and bit rate for model runs, as
-# dicts like those of schedule, named by their index from 0. The first starts
-# at first, and frame_gap separates them.
+# The frames of the transistor benches.
+proc frames::schedule {} {
+    variable frame_list
+    variable first_frame
+    return [sequence $frame_list $first_frame]
+}
+
+# A batch of count frames of one amplitude and bit rate for model runs,
+# named by their index from 0.
 proc frames::batch {count amplitude rate first} {
-    variable frame_gap
     if {$count < 1 || $amplitude <= 0 || $rate <= 0} {
         error "a batch needs frames, an amplitude and a rate"
     }
-    set levels [halfbit_levels [bits]]
-    set half [expr {0.5 / $rate}]
-    set start $first
-    set result {}
+    set entries {}
     for {set k 0} {$k < $count} {incr k} {
-        set stop [expr {$start + [llength $levels] * $half}]
-        lappend result [dict create name $k amplitude $amplitude rate $rate \
-            start $start half $half levels $levels stop $stop]
-        set start [expr {$stop + $frame_gap}]
+        lappend entries [list $k $amplitude $rate]
     }
-    return $result
+    return [sequence $entries $first]
 }
 
 # Bits of a differential Manchester frame from its half-bits (+1 or -1),

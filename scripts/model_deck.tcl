@@ -77,3 +77,20 @@ proc model_deck::run {deck expected} {
     }
     return $figures
 }
+
+# The temperature (temp) or a .param (vdd, vref) of the corner.spice that
+# make ber writes in a corner's folder.
+proc model_deck::corner_value {folder name} {
+    set handle [open [file join $folder corner.spice] r]
+    set text [read $handle]
+    close $handle
+    if {$name eq "temp"} {
+        set pattern {\.temp\s+(\S+)}
+    } else {
+        set pattern "\\.param\\s+$name\\s*=\\s*(\\S+)"
+    }
+    if {![regexp $pattern $text -> value] || ![string is double -strict $value]} {
+        error "corner.spice in $folder gives no $name"
+    }
+    return $value
+}
