@@ -259,3 +259,19 @@ Trim logic
   openroad when it was the first check of a session. The checks run
   ``report_check_types`` for slew, capacitance and fanout first, as the
   flow's own report script does.
+
+Continuous integration
+----------------------
+
+- A CI run of commit cd375ac failed after 2,227 s, where clean-clone runs on
+  8 free cores had passed in 11 to 18 minutes. The frame bench's five runs
+  each need 7 to 9 minutes of one core. signoff starts as many runs as the
+  process may use cores, and both configurations run side by side, so on a
+  machine whose CPU time is capped below its core count every run gets a
+  small share. Under a cap of two cores (a cgroup quota of 200 ms each
+  100 ms, with 8 cores visible) the five frame runs had used about 7.5
+  minutes of CPU each when signoff's default time-out of 30 minutes ended
+  them, and the run failed as CI had. The frame bench now has a time-out of
+  120 minutes; nothing in the bench or its limits changed. Under the same
+  cap the run then passed in 59 minutes, with frame runs of 41 to 50
+  minutes and every figure as on 8 free cores.

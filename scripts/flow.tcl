@@ -152,10 +152,17 @@ foreach {check lib} $sessions {
     }
 }
 
-# A slack as large as the period means no path was timed.
+# A slack as large as the period means no path was timed. The period is the
+# SDC's own clk_period.
+set handle [open $sdc r]
+set sdc_text [read $handle]
+close $handle
+if {![regexp -line {^set clk_period ([0-9.]+)\s*$} $sdc_text -> period]} {
+    fail "no clk_period in $sdc"
+}
 foreach check {slow fast} {
     foreach name {setup_ns hold_ns} {
-        if {abs([dict get $figures $check $name]) >= 100000} {
+        if {abs([dict get $figures $check $name]) >= $period} {
             fail "$name at $check is [dict get $figures $check $name], no timed path"
         }
     }

@@ -225,6 +225,18 @@ for that reason.
 | build and script tests | | | under 1 min |
 | all | | | 101 CPU minutes, 17 min 33 s on 8 cores |
 
+On a machine whose CPU time is capped below the cores it shows, every run
+gets a small share, because signoff starts as many runs as there are cores
+and both configurations run side by side. With a cap of two cores out of
+eight (a cgroup quota), clean-clone runs of `bash .ci/run` gave:
+
+| commit | frame time-out | result | wall time | frame runs |
+|---|---|---|---|---|
+| cd375ac | 30 minutes (signoff's default) | SIGNOFF FAIL: all five frame runs timed out | 48 min 35 s | stopped at 30 min |
+| cd375ac and the frame bench's `minutes = 120` | 120 minutes | both configurations SIGNOFF PASS, every figure as on 8 free cores | 58 min 56 s | 41 to 50 min |
+
+The first of these ended as a CI run of cd375ac had, after 2,227 s.
+
 A second clean-clone run, of commit 139c77b (documents, plots, their scripts
 and two unit tests on top of b3b535e), with nothing else running, took 10 min 56 s and
 80 CPU minutes, and every figure of both configurations was unchanged.
