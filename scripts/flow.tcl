@@ -51,6 +51,14 @@ foreach file [list $config $sdc $checks [file join $root rtl tilvox_trim.sv]] {
 if {![string is integer -strict $cores] || $cores < 1} {
     fail "NUM_CORES is not a positive count: $cores"
 }
+# The SDC's clk_period, read before the flow runs, for the check of an
+# untimed path after it.
+set handle [open $sdc r]
+set sdc_text [read $handle]
+close $handle
+if {![regexp -line {^set clk_period ([0-9.]+)\s*$} $sdc_text -> period]} {
+    fail "no clk_period in $sdc"
+}
 
 # FLOW
 # The folder is emptied first, so every figure comes from this run.
@@ -152,14 +160,7 @@ foreach {check lib} $sessions {
     }
 }
 
-# A slack as large as the period means no path was timed. The period is the
-# SDC's own clk_period.
-set handle [open $sdc r]
-set sdc_text [read $handle]
-close $handle
-if {![regexp -line {^set clk_period ([0-9.]+)\s*$} $sdc_text -> period]} {
-    fail "no clk_period in $sdc"
-}
+# A slack as large as the SDC's clock period means no path was timed.
 foreach check {slow fast} {
     foreach name {setup_ns hold_ns} {
         if {abs([dict get $figures $check $name]) >= $period} {
