@@ -7,7 +7,9 @@ BUILD    := build
 LEAVES   := tilvox_amp1 tilvox_amp2 tilvox_trimdac tilvox_servo tilvox_slicer tilvox_bias
 NETLISTS := $(LEAVES:%=$(BUILD)/netlist/%.spice)
 VVP      := $(BUILD)/tilvox_trim.vvp
-GDS      := $(BUILD)/layout/tilvox_stage1.gds
+# every layout/tilvox_*.tcl draws the cell of its name
+LAYOUTS  := $(patsubst layout/%.tcl,%,$(wildcard layout/tilvox_*.tcl))
+GDS      := $(LAYOUTS:%=$(BUILD)/layout/%.gds)
 MAGICRC  := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CONFIGS  := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 FRAME    := $(BUILD)/signoff/tilvox.sim.frame/spec/frame/tt
@@ -40,18 +42,21 @@ $(BUILD)/netlist/%.spice: cells/%.sch
 	  --tcl 'set undo_type memory; set top_is_subckt 1' $<
 	@test -s $@ || { echo "xschem wrote no netlist for $<"; exit 1; }
 
-# Stage1 is drawn by its script from the kit's device generators.
-$(GDS): layout/tilvox_stage1.tcl layout/draw.tcl layout/amp1.tcl layout/feedback.tcl layout/trimdac.tcl
+# Each block is drawn by its script from the kit's device generators; the
+# lines below the rule name the block scripts that each drawing sources.
+$(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@mkdir -p $(dir $@) && rm -f $@
-	magic -dnull -noconsole -rcfile $(MAGICRC) layout/tilvox_stage1.tcl > $(BUILD)/layout/magic.log 2>&1 \
-	  || { tail -20 $(BUILD)/layout/magic.log; exit 1; }
-	@test -s $@ || { echo "magic wrote no GDS"; tail -20 $(BUILD)/layout/magic.log; exit 1; }
+	magic -dnull -noconsole -rcfile $(MAGICRC) $< > $(BUILD)/layout/$*.log 2>&1 \
+	  || { tail -20 $(BUILD)/layout/$*.log; exit 1; }
+	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 $(BUILD)/layout/$*.log; exit 1; }
+
+$(BUILD)/layout/tilvox_stage1.gds: layout/amp1.tcl layout/feedback.tcl layout/trimdac.tcl
 
 # The committed picture of stage1 is made from the built GDS.
 picture: doc/stage1_layout.png
 
-doc/stage1_layout.png: $(GDS) scripts/layout_png.py
-	$(PYTHON_EXE) scripts/layout_png.py $(GDS) $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
+doc/stage1_layout.png: $(BUILD)/layout/tilvox_stage1.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 # The datasheet's plots are drawn from the run folders of the last
 # `make test`, and the plot of `make ber` is copied; gnuplot is installed if

@@ -40,7 +40,7 @@ iprobe 0 out1 dc 0 ac 0
 * SECOND STAGE AS LOAD
 * Its reference is set to out1's operating point, so that amp2 stays out of
 * the rails and out1 sees amp2's input as in the chain.
-xstage2 vdd 0 out1 vref2 out2 ib_amp2 tilvox_stage2
+xstage2 vdd 0 out1 vref2 out2 out2 ib_amp2 tilvox_stage2
 vref2_source vref2_source 0 dc {vref}
 rref2 vref2_source vref2 1k
 cref2 vref2 0 100n

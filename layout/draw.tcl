@@ -1,5 +1,6 @@
 namespace eval draw {
     namespace export snap rect hwire vwire via
+    variable places [dict create]   ;# parent cell -> cell: x y width height flipped
 
     # contact type between each layer and the one above, with the smallest
     # square that the rules allow and the enclosure of both metals
@@ -87,4 +88,63 @@ proc draw::device {type name x y args} {
     }
     select clear
     return $result
+}
+
+# BLOCKS IN A PARENT CELL
+
+# Bounding box of a cell in its own um.
+proc draw::extent {cell} {
+    load $cell
+    select top cell
+    set result {}
+    foreach value [box values] {
+        lappend result [expr {$value / 200.0}]
+    }
+    select clear
+    return $result
+}
+
+# Places cell in parent with its lower left corner at x y, mirrored left to
+# right when flipped.
+proc draw::place {parent cell x y {flipped 0}} {
+    variable places
+    lassign [extent $cell] left bottom right top
+    load $parent
+    box ${x}um ${y}um ${x}um ${y}um
+    getcell $cell
+    if {$flipped} {
+        sideways
+    }
+    select clear
+    dict set places $parent $cell [list $x $y [expr {$right - $left}] [expr {$top - $bottom}] $flipped]
+}
+
+# Centre of a placed cell's port label, in the parent's um.
+proc draw::terminal {parent cell name} {
+    variable places
+    load $cell
+    select top cell
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    load $parent
+    lassign [dict get $places $parent $cell] x y width height flipped
+    set cx [expr {($x1 + $x2) / 400.0}]
+    set cy [expr {($y1 + $y2) / 400.0}]
+    if {$flipped} {
+        set cx [expr {$width - $cx}]
+    }
+    list [expr {$x + $cx}] [expr {$y + $cy}]
+}
+
+# Manhattan path through the points, with square ends so that corners join.
+proc draw::path {layer width points} {
+    set half [expr {$width / 2.0}]
+    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
+        if {$x2 eq ""} {
+            break
+        }
+        rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
+            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
+    }
 }

@@ -10,67 +10,11 @@ namespace eval stage1 {
     variable array_lift 6.44        ;# DAC top to the resistor array
     variable wire 0.8               ;# metal4 signals
     variable strap 2.0              ;# metal5 supplies
-    variable places [dict create]   ;# cell: x y width height flipped
-}
-
-# Bounding box of a block cell in its own um.
-proc stage1::extent {cell} {
-    load $cell
-    select top cell
-    set result {}
-    foreach value [box values] {
-        lappend result [expr {$value / 200.0}]
-    }
-    select clear
-    return $result
-}
-
-proc stage1::place {cell x y {flipped 0}} {
-    variable places
-    lassign [extent $cell] left bottom right top
-    load tilvox_stage1
-    box ${x}um ${y}um ${x}um ${y}um
-    getcell $cell
-    if {$flipped} {
-        sideways
-    }
-    select clear
-    dict set places $cell [list $x $y [expr {$right - $left}] [expr {$top - $bottom}] $flipped]
-}
-
-# Centre of a block's port label, in stage1's um.
-proc stage1::port {cell name} {
-    variable places
-    load $cell
-    select top cell
-    findlabel $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    load tilvox_stage1
-    lassign [dict get $places $cell] x y width height flipped
-    set cx [expr {($x1 + $x2) / 400.0}]
-    set cy [expr {($y1 + $y2) / 400.0}]
-    if {$flipped} {
-        set cx [expr {$width - $cx}]
-    }
-    list [expr {$x + $cx}] [expr {$y + $cy}]
-}
-
-# Manhattan path through the points, with square ends so that corners join.
-proc stage1::path {layer width points} {
-    set half [expr {$width / 2.0}]
-    foreach {x1 y1} [lrange $points 0 end-2] {x2 y2} [lrange $points 2 end] {
-        if {$x2 eq ""} {
-            break
-        }
-        draw::rect $layer [expr {min($x1, $x2) - $half}] [expr {min($y1, $y2) - $half}] \
-            [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
-    }
 }
 
 # Pin of the top cell on a block's own pin: a shape of the same metal, 2 um square.
 proc stage1::block_pin {name cell label {layer metal3}} {
-    lassign [port $cell $label] x y
+    lassign [draw::terminal tilvox_stage1 $cell $label] x y
     draw::pin $name $layer [expr {$x - 1.0}] [expr {$y - 1.0}] [expr {$x + 1.0}] [expr {$y + 1.0}]
 }
 
@@ -88,56 +32,56 @@ proc stage1::draw {} {
     # FLOORPLAN
     # amp1 on the left, the DAC to its right at the bottom and the resistor
     # array above the DAC, flipped so that Rf's OUT end faces amp1's output.
-    lassign [extent tilvox_amp1] -> -> amp1_width amp1_height
-    lassign [extent tilvox_trimdac] -> -> dac_width dac_height
-    lassign [extent tilvox_feedback] -> -> array_width array_height
+    lassign [draw::extent tilvox_amp1] -> -> amp1_width amp1_height
+    lassign [draw::extent tilvox_trimdac] -> -> dac_width dac_height
+    lassign [draw::extent tilvox_feedback] -> -> array_width array_height
     set right_x [expr {$amp1_width + $gap}]
     set array_y [expr {$dac_height + $array_lift}]
     set top [expr {max($amp1_height, $array_y + $array_height)}]
     load tilvox_stage1
-    place tilvox_amp1 0 0
-    place tilvox_trimdac $right_x 0
-    place tilvox_feedback $right_x $array_y 1
+    draw::place tilvox_stage1 tilvox_amp1 0 0
+    draw::place tilvox_stage1 tilvox_trimdac $right_x 0
+    draw::place tilvox_stage1 tilvox_feedback $right_x $array_y 1
 
     # SUM1
     # One metal4 trunk in the gap joins amp1's INN, the DAC's output and Rg's
     # summing end, and runs on to the SUM1 pin at the bottom edge.
-    lassign [port tilvox_amp1 INN] inn_x inn_y
-    lassign [port tilvox_trimdac OUT] dac_x dac_y
-    lassign [port tilvox_feedback SUM] sum_x sum_y
+    lassign [draw::terminal tilvox_stage1 tilvox_amp1 INN] inn_x inn_y
+    lassign [draw::terminal tilvox_stage1 tilvox_trimdac OUT] dac_x dac_y
+    lassign [draw::terminal tilvox_stage1 tilvox_feedback SUM] sum_x sum_y
     set trunk_x [expr {$amp1_width + 4.05}]
     set under_array [expr {$array_y - 3.0}]
     draw::via metal3 metal4 $inn_x $inn_y
     draw::via metal3 metal4 $dac_x $dac_y
     draw::via metal3 metal4 $sum_x $sum_y
-    path metal4 $wire [list $inn_x $inn_y $trunk_x $inn_y $trunk_x 0]
-    path metal4 $wire [list $dac_x $dac_y $trunk_x $dac_y]
-    path metal4 $wire [list $sum_x $sum_y $sum_x $under_array $trunk_x $under_array]
+    draw::path metal4 $wire [list $inn_x $inn_y $trunk_x $inn_y $trunk_x 0]
+    draw::path metal4 $wire [list $dac_x $dac_y $trunk_x $dac_y]
+    draw::path metal4 $wire [list $sum_x $sum_y $sum_x $under_array $trunk_x $under_array]
     draw::pin SUM1 metal4 [expr {$trunk_x - 1.0}] 0 [expr {$trunk_x + 1.0}] 2.0
 
     # OUT1 AND FB1
     # amp1's output and the top of Rf leave apart at the top edge; the level
     # above joins them. OUT1 bridges the INN branch on metal5.
-    lassign [port tilvox_amp1 OUT] out_x out_y
-    lassign [port tilvox_feedback OUT] fb_x fb_y
+    lassign [draw::terminal tilvox_stage1 tilvox_amp1 OUT] out_x out_y
+    lassign [draw::terminal tilvox_stage1 tilvox_feedback OUT] fb_x fb_y
     set out1_x [expr {$amp1_width + 1.55}]
     set below [expr {$inn_y - 3.4}]
     set above [expr {$inn_y + 3.6}]
     draw::via metal3 metal4 $out_x $out_y
-    path metal4 $wire [list $out_x $out_y $out1_x $out_y $out1_x $below]
+    draw::path metal4 $wire [list $out_x $out_y $out1_x $out_y $out1_x $below]
     draw::via metal4 metal5 $out1_x $below
-    path metal5 1.6 [list $out1_x $below $out1_x $above]
+    draw::path metal5 1.6 [list $out1_x $below $out1_x $above]
     draw::via metal4 metal5 $out1_x $above
-    path metal4 $wire [list $out1_x $above $out1_x $top]
+    draw::path metal4 $wire [list $out1_x $above $out1_x $top]
     draw::pin OUT1 metal4 [expr {$out1_x - 1.0}] [expr {$top - 2.0}] [expr {$out1_x + 1.0}] $top
     draw::via metal3 metal4 $fb_x $fb_y
-    path metal4 $wire [list $fb_x $fb_y $fb_x $top]
+    draw::path metal4 $wire [list $fb_x $fb_y $fb_x $top]
     draw::pin FB1 metal4 [expr {$fb_x - 1.0}] [expr {$top - 2.0}] [expr {$fb_x + 1.0}] $top
 
     # VREF
-    lassign [port tilvox_feedback REF] ref_x ref_y
+    lassign [draw::terminal tilvox_stage1 tilvox_feedback REF] ref_x ref_y
     draw::via metal3 metal4 $ref_x $ref_y
-    path metal4 $wire [list $ref_x $ref_y $ref_x $top]
+    draw::path metal4 $wire [list $ref_x $ref_y $ref_x $top]
     draw::pin VREF metal4 [expr {$ref_x - 1.0}] [expr {$top - 2.0}] [expr {$ref_x + 1.0}] $top
 
     # PINS ON THE BLOCKS' BOTTOM EDGES
@@ -153,23 +97,23 @@ proc stage1::draw {} {
     set right_edge [expr {$right_x + $dac_width}]
     set strap_x [expr {$right_edge - 4.5}]
     set vdd_y [expr {$array_y + 28.0}]
-    lassign [port tilvox_amp1 VDD] -> amp1_vdd_y
-    lassign [port tilvox_trimdac VDD] -> dac_vdd_y
+    lassign [draw::terminal tilvox_stage1 tilvox_amp1 VDD] -> amp1_vdd_y
+    lassign [draw::terminal tilvox_stage1 tilvox_trimdac VDD] -> dac_vdd_y
     set amp1_tap_x [expr {$amp1_width - 11.45}]
     draw::via metal3 metal5 $strap_x $dac_vdd_y
     draw::via metal3 metal5 $amp1_tap_x $amp1_vdd_y
-    path metal5 $strap [list $strap_x $dac_vdd_y $strap_x $vdd_y $amp1_tap_x $vdd_y $amp1_tap_x $amp1_vdd_y]
+    draw::path metal5 $strap [list $strap_x $dac_vdd_y $strap_x $vdd_y $amp1_tap_x $vdd_y $amp1_tap_x $amp1_vdd_y]
 
     set vss_y 6.0
-    lassign [port tilvox_trimdac VSS] -> dac_vss_y
-    lassign [port tilvox_feedback VSS] ring_x ring_y
+    lassign [draw::terminal tilvox_stage1 tilvox_trimdac VSS] -> dac_vss_y
+    lassign [draw::terminal tilvox_stage1 tilvox_feedback VSS] ring_x ring_y
     set amp1_vss_y 1.0
     set dac_tap_x [expr {$right_edge - 2.5}]
     draw::via metal3 metal5 $amp1_tap_x $amp1_vss_y
     draw::via metal3 metal5 $dac_tap_x $dac_vss_y
     draw::via metal3 metal5 $ring_x $ring_y
-    path metal5 $strap [list $amp1_tap_x $amp1_vss_y $amp1_tap_x $vss_y $dac_tap_x $vss_y $dac_tap_x $dac_vss_y]
-    path metal5 $strap [list $ring_x $ring_y $ring_x $vss_y]
+    draw::path metal5 $strap [list $amp1_tap_x $amp1_vss_y $amp1_tap_x $vss_y $dac_tap_x $vss_y $dac_tap_x $dac_vss_y]
+    draw::path metal5 $strap [list $ring_x $ring_y $ring_x $vss_y]
 
     block_pin VDD tilvox_amp1 VDD
     block_pin VSS tilvox_amp1 VSS

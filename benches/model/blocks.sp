@@ -31,7 +31,7 @@ rref2 vref2_source vref2 1k
 cref2 vref2 0 100n
 ccouple out1 couple 1
 rcouple couple vref2 1g
-xstage2 vdd 0 couple vref2 out2 ib_amp2 tilvox_stage2
+xstage2 vdd 0 couple vref2 out2 out2 ib_amp2 tilvox_stage2
 cw_out2 out2 0 150f
 
 * SLICER AND SERVO, LOADING STAGE 2

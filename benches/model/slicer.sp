@@ -29,7 +29,7 @@ vin2 in2 vref dc 0 pwl(0 -2.5m {ramp} 2.5m {t1} -2.5m {t2} -2.5m {t3} 2.5m {t4} 
 .csparam tend = {tend}
 
 * STAGE2 AND THE SLICER
-xstage2 vdd 0 in2 vref out2 ib_amp2 tilvox_stage2
+xstage2 vdd 0 in2 vref out2 out2 ib_amp2 tilvox_stage2
 cw_out2 out2 0 150f
 xslicer vdd 0 out2 vref dout ib_slicer tilvox_slicer
 cdout dout 0 100f
