@@ -1,4 +1,5 @@
 * TILVOX loop bench: loop gain of amp1 and amp2 in place by Tian's method, servo in normal mode
+.include cells/tilvox_stage2.spice
 .include benches/chain_sources.spice
 
 vemf emf vref dc 0
@@ -6,25 +7,22 @@ vemf emf vref dc 0
 
 * CHAIN WITH PROBES
 * The chain of tilvox_analog, opened at each amplifier output by a zero-volt
-* probe and a current probe. Stage1 brings amp1's output (OUT1) and the top of
-* Rf1 (FB1) out apart, so the probe sits between them. Stage2 is written out
-* here to reach amp2's output; its wire loads and those of tilvox_analog are
-* added together.
+* probe and a current probe. Stage1 and stage2 bring their amplifier's output
+* (OUT1, OUT2) and the top of their feedback resistor (FB1, FB2) out apart, so
+* each probe sits between them; the slicer and the servo load FB2's side.
 xbias vdd 0 ibias ib_amp1 ib_amp2 ib_dac ib_servo ib_slicer tilvox_bias
 xstage1 vdd 0 inp vref sum1 amp1_out out1 ib_amp1 ib_dac code5 code4 code3 code2 code1 code0
 + tilvox_stage1
 vprobe1 amp1_out out1 dc 0 ac 0
 iprobe1 0 out1 dc 0 ac 0
-xamp2 vdd 0 out1 sum2 amp2_out ib_amp2 tilvox_amp2
+xstage2 vdd 0 out1 vref amp2_out out2 ib_amp2 tilvox_stage2
 vprobe2 amp2_out out2 dc 0 ac 0
 iprobe2 0 out2 dc 0 ac 0
-xfeedback2 out2 sum2 vref 0 tilvox_feedback2
 xservo vdd 0 vref out2 sum1 ib_servo hold fast tilvox_servo
 xslicer vdd 0 out2 vref dout ib_slicer tilvox_slicer
 cw_sum1 sum1 0 80f
 cw_out1 out1 0 150f
-cw_sum2 sum2 0 30f
-cw_out2 out2 0 190f
+cw_out2 out2 0 150f
 cw_vref vref 0 300f
 cw_bias ib_amp1 0 50f
 cdout dout 0 100f

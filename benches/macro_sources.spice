@@ -15,7 +15,7 @@ lcoil coil inp 1m
 ccoil inp vref 2.2n
 
 * MACRO AND ITS LOADS
-xdut vdd 0 inp vref ibias clk rst_n trim_start trim_load
+xdut vdd 0 inp vref vref ibias clk rst_n trim_start trim_load
 + trim_in5 trim_in4 trim_in3 trim_in2 trim_in1 trim_in0
 + trim_code5 trim_code4 trim_code3 trim_code2 trim_code1 trim_code0 trim_done dout tilvox
 cdout dout 0 100f

@@ -1,7 +1,7 @@
-.subckt tilvox VDD VSS INP VREF IBIAS CLK RST_N TRIM_START TRIM_LOAD
+.subckt tilvox VDD VSS INP VREFS VREF IBIAS CLK RST_N TRIM_START TRIM_LOAD
 + TRIM_IN5 TRIM_IN4 TRIM_IN3 TRIM_IN2 TRIM_IN1 TRIM_IN0
 + TRIM_CODE5 TRIM_CODE4 TRIM_CODE3 TRIM_CODE2 TRIM_CODE1 TRIM_CODE0 TRIM_DONE DOUT
-xanalog VDD VSS INP VREF IBIAS code5 code4 code3 code2 code1 code0 hold fast DOUT tilvox_analog
+xanalog VDD VSS INP VREFS VREF IBIAS code5 code4 code3 code2 code1 code0 hold fast DOUT tilvox_analog
 
 * INPUT BUFFERS
 xbuf_clk CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__buf_1

@@ -104,8 +104,8 @@ proc draw::extent {cell} {
     return $result
 }
 
-# Places cell in parent with its lower left corner at x y, mirrored left to
-# right when flipped.
+# Places cell in parent with the lower left corner of its bounding box at
+# x y, mirrored left to right when flipped.
 proc draw::place {parent cell x y {flipped 0}} {
     variable places
     lassign [extent $cell] left bottom right top
@@ -116,7 +116,7 @@ proc draw::place {parent cell x y {flipped 0}} {
         sideways
     }
     select clear
-    dict set places $parent $cell [list $x $y [expr {$right - $left}] [expr {$top - $bottom}] $flipped]
+    dict set places $parent $cell [list $x $y $left $bottom $right $flipped]
 }
 
 # Centre of a placed cell's port label, in the parent's um.
@@ -128,11 +128,11 @@ proc draw::terminal {parent cell name} {
     lassign [box values] x1 y1 x2 y2
     select clear
     load $parent
-    lassign [dict get $places $parent $cell] x y width height flipped
-    set cx [expr {($x1 + $x2) / 400.0}]
-    set cy [expr {($y1 + $y2) / 400.0}]
+    lassign [dict get $places $parent $cell] x y left bottom right flipped
+    set cx [expr {($x1 + $x2) / 400.0 - $left}]
+    set cy [expr {($y1 + $y2) / 400.0 - $bottom}]
     if {$flipped} {
-        set cx [expr {$width - $cx}]
+        set cx [expr {$right - $left - $cx}]
     }
     list [expr {$x + $cx}] [expr {$y + $cy}]
 }

@@ -10,6 +10,8 @@ namespace eval stage1 {
     variable array_lift 6.44        ;# DAC top to the resistor array
     variable wire 0.8               ;# metal4 signals
     variable strap 2.0              ;# metal5 supplies
+    variable damping_length 42.2    ;# res_high_po_1p41, 10.0 kOhm
+    variable kelvin 1.6             ;# metal5 of VREFS
 }
 
 # Pin of the top cell on a block's own pin: a shape of the same metal, 2 um square.
@@ -61,7 +63,10 @@ proc stage1::draw {} {
 
     # OUT1 AND FB1
     # amp1's output and the top of Rf leave apart at the top edge; the level
-    # above joins them. OUT1 bridges the INN branch on metal5.
+    # above joins them. OUT1 bridges the INN branch on metal5. Both pass under
+    # VREFS, which runs along the top on metal5.
+    set band_y [expr {$top + 2.0}]
+    set edge [expr {$top + 4.0}]
     lassign [draw::terminal tilvox_stage1 tilvox_amp1 OUT] out_x out_y
     lassign [draw::terminal tilvox_stage1 tilvox_feedback OUT] fb_x fb_y
     set out1_x [expr {$amp1_width + 1.55}]
@@ -72,20 +77,49 @@ proc stage1::draw {} {
     draw::via metal4 metal5 $out1_x $below
     draw::path metal5 1.6 [list $out1_x $below $out1_x $above]
     draw::via metal4 metal5 $out1_x $above
-    draw::path metal4 $wire [list $out1_x $above $out1_x $top]
-    draw::pin OUT1 metal4 [expr {$out1_x - 1.0}] [expr {$top - 2.0}] [expr {$out1_x + 1.0}] $top
+    draw::path metal4 $wire [list $out1_x $above $out1_x $edge]
+    draw::pin OUT1 metal4 [expr {$out1_x - 1.0}] [expr {$edge - 2.0}] [expr {$out1_x + 1.0}] $edge
     draw::via metal3 metal4 $fb_x $fb_y
-    draw::path metal4 $wire [list $fb_x $fb_y $fb_x $top]
-    draw::pin FB1 metal4 [expr {$fb_x - 1.0}] [expr {$top - 2.0}] [expr {$fb_x + 1.0}] $top
+    draw::path metal4 $wire [list $fb_x $fb_y $fb_x $edge]
+    draw::pin FB1 metal4 [expr {$fb_x - 1.0}] [expr {$edge - 2.0}] [expr {$fb_x + 1.0}] $edge
 
-    # VREF
+    # INPUT DAMPING
+    # The resistor stands left of amp1, its lower head on INP and its upper
+    # head on VREFS; its guard ring goes down to amp1's VSS rail.
+    variable damping_length
+    variable kelvin
+    lassign [draw::terminal tilvox_stage1 tilvox_amp1 INP] inp_x inp_y
+    set damp_x -5.5
+    set damp_y [expr {$inp_y - 1.9}]
+    set damp [draw::device res_high_po_1p41 stage1_damping $damp_x $damp_y \
+        w 1.41 l $damping_length nx 1 guard 1 full_metal 1]
+    lassign $damp dx1 dy1 dx2 dy2
+    set head_x [expr {$dx1 + 1.535}]
+    set low_head [expr {$dy1 + 1.9125}]
+    set high_head [expr {$dy2 - 1.9125}]
+    draw::via metal1 metal3 $head_x $low_head
+    draw::hwire metal3 $dx1 [expr {$inp_x + 1.0}] $inp_y 2.0
+    draw::pin INP metal3 $dx1 [expr {$inp_y - 1.0}] [expr {$dx1 + 2.0}] [expr {$inp_y + 1.0}]
+    set ring_x [expr {$dx1 + 0.265}]
+    draw::via li metal1 [expr {$ring_x + 0.15}] [expr {$dy1 + 0.4}]
+    draw::path metal1 0.3 [list [expr {$ring_x + 0.15}] [expr {$dy1 + 0.4}] [expr {$ring_x + 0.15}] 1.6 1.0 1.6]
+
+    # VREFS
+    # Rg1's return and the damping resistor's upper head share a net of their
+    # own that carries no other current. It runs on metal5 along the top edge
+    # and down the left edge to its pin above INP.
     lassign [draw::terminal tilvox_stage1 tilvox_feedback REF] ref_x ref_y
+    set vrefs_y [expr {$inp_y + 4.5}]
     draw::via metal3 metal4 $ref_x $ref_y
-    draw::path metal4 $wire [list $ref_x $ref_y $ref_x $top]
-    draw::pin VREF metal4 [expr {$ref_x - 1.0}] [expr {$top - 2.0}] [expr {$ref_x + 1.0}] $top
+    draw::path metal4 $wire [list $ref_x $ref_y $ref_x $band_y]
+    draw::via metal4 metal5 $ref_x $band_y
+    draw::via metal1 metal5 $head_x $high_head 0.5
+    draw::via metal3 metal5 $head_x $vrefs_y
+    draw::path metal5 $kelvin [list $ref_x $band_y $head_x $band_y $head_x $vrefs_y]
+    draw::hwire metal3 $dx1 $head_x $vrefs_y 2.0
+    draw::pin VREFS metal3 $dx1 [expr {$vrefs_y - 1.0}] [expr {$dx1 + 2.0}] [expr {$vrefs_y + 1.0}]
 
     # PINS ON THE BLOCKS' BOTTOM EDGES
-    block_pin INP tilvox_amp1 INP
     block_pin IB_AMP tilvox_amp1 IB
     block_pin IB_DAC tilvox_trimdac IB
     foreach bit {D5 D4 D3 D2 D1 D0} {

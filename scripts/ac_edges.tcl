@@ -23,6 +23,25 @@ proc ac_edges::decibels {values} {
     return $result
 }
 
+# Gain in dB at one frequency, interpolated on a log frequency axis.
+proc ac_edges::gain_db_at {columns frequency} {
+    set logs {}
+    foreach f [waveform::column $columns frequency] {
+        if {$f <= 0} {
+            error "frequencies must be positive"
+        }
+        lappend logs [expr {log10($f)}]
+    }
+    set gains [decibels [waveform::column $columns gain]]
+    return [waveform::value_at $logs $gains [expr {log10($frequency)}]]
+}
+
+# Supply rejection referred to the EMF: the EMF's gain to out2 over the
+# supply's, in dB.
+proc ac_edges::rejection {emf supply frequency} {
+    expr {[gain_db_at $emf $frequency] - [gain_db_at $supply $frequency]}
+}
+
 # Frequency where the gain in dB reaches level between points i and j,
 # interpolated on a log frequency axis.
 proc ac_edges::between {frequencies gains i j level} {
@@ -44,11 +63,7 @@ proc ac_edges::evaluate {columns {fine {}}} {
         error "frequencies must be positive"
     }
 
-    set logs {}
-    foreach f $frequencies {
-        lappend logs [expr {log10($f)}]
-    }
-    set at_reference [waveform::value_at $logs $gains [expr {log10($reference)}]]
+    set at_reference [gain_db_at $columns $reference]
     set level [expr {$at_reference - 3.0}]
     set start [waveform::index_before $frequencies $reference]
 
@@ -97,9 +112,29 @@ proc ac_edges::evaluate {columns {fine {}}} {
         peak_khz [format %.1f [expr {$peak_frequency / 1e3}]]]
 }
 
+# Every figure of the ac bench's run folder: the main sweeps, the sweeps with
+# 2 fF from out2 to INP, the supply's sweep and the run with 2 Ohm in the
+# VREF return.
+proc ac_edges::report {folder} {
+    variable reference
+    foreach name {ac ac_peak ac_couple ac_couple_peak psr ac_return} {
+        set data($name) [waveform::read [file join $folder $name.dat]]
+    }
+    set figures [evaluate $data(ac) $data(ac_peak)]
+    set coupled [evaluate $data(ac_couple) $data(ac_couple_peak)]
+    dict set figures peak_couple_db [dict get $coupled peak_db]
+    dict set figures peak_couple_khz [dict get $coupled peak_khz]
+    foreach frequency {4000 20000} {
+        set rejection [rejection $data(ac) $data(psr) $frequency]
+        dict set figures psr_[expr {$frequency / 1000}]k_db [format %.2f $rejection]
+    }
+    set shift [expr {[gain_db_at $data(ac_return) $reference] - [gain_db_at $data(ac) $reference]}]
+    dict set figures return_shift_db [format %.4f $shift]
+    return $figures
+}
+
 if {[file normalize $argv0] eq [file normalize [info script]]} {
     report::run ac_edges $argv {
-        ac_edges::evaluate [waveform::read [file join $folder ac.dat]] \
-            [waveform::read [file join $folder ac_peak.dat]]
+        ac_edges::report $folder
     }
 }

@@ -144,4 +144,93 @@ test ac-7 {a missing gain column is an error} -body {
     ac_edges::evaluate [dict create frequency {1 10 100}]
 } -returnCodes error -result {the waveform has no column 'gain'}
 
+# SUPPLY REJECTION, KELVIN RUN AND COUPLED RUN
+
+# Writes a sweep in wrdata's form.
+proc write_sweep {path data} {
+    set handle [open $path w]
+    puts $handle "frequency gain"
+    foreach f [dict get $data frequency] g [dict get $data gain] {
+        puts $handle "$f $g"
+    }
+    close $handle
+}
+
+# Supply gain rising 20 dB a decade from 1/100 of the EMF's band gain at 1 kHz.
+proc supply_sweep {gain} {
+    set frequencies {}
+    set gains {}
+    for {set k 80} {$k <= 240} {incr k} {
+        set f [expr {10 ** ($k / 40.0)}]
+        lappend frequencies $f
+        lappend gains [expr {$gain / 100.0 * $f / 1000.0}]
+    }
+    return [dict create frequency $frequencies gain $gains]
+}
+
+proc run_folder {args} {
+    set folder [makeDirectory ac_run]
+    set main [sweep 25000.0 150.0 32000.0 107000.0 67.0]
+    set peak {}
+    set fine_f {}
+    set fine_g {}
+    for {set f 60000.0} {$f <= 180000.0} {set f [expr {$f + 250.0}]} {
+        lappend fine_f $f
+        lappend fine_g [response $f 25000.0 150.0 32000.0 107000.0 67.0]
+    }
+    write_sweep [file join $folder ac.dat] $main
+    write_sweep [file join $folder ac_peak.dat] [dict create frequency $fine_f gain $fine_g]
+    # a damped peak stands for the coupled run
+    write_sweep [file join $folder ac_couple.dat] [sweep 25000.0 150.0 32000.0 107000.0 5.0]
+    set fine_g {}
+    foreach f $fine_f {
+        lappend fine_g [response $f 25000.0 150.0 32000.0 107000.0 5.0]
+    }
+    write_sweep [file join $folder ac_couple_peak.dat] [dict create frequency $fine_f gain $fine_g]
+    write_sweep [file join $folder psr.dat] [supply_sweep 25000.0]
+    # the return run loses 1% of the gain
+    set lower {}
+    foreach g [dict get $main gain] {
+        lappend lower [expr {$g * 0.99}]
+    }
+    write_sweep [file join $folder ac_return.dat] [dict create frequency [dict get $main frequency] gain $lower]
+    foreach name $args {
+        file delete [file join $folder $name]
+    }
+    return $folder
+}
+
+test ac-12 {supply rejection at 4 and 20 kHz against the EMF's gain} -body {
+    set f [ac_edges::report [run_folder]]
+    # EMF: 25000 times the band shape; supply: 250 x f / 1 kHz
+    set at4 [expr {20 * log10([response 4000.0 25000.0 150.0 32000.0 107000.0 67.0] / (250.0 * 4.0))}]
+    set at20 [expr {20 * log10([response 20000.0 25000.0 150.0 32000.0 107000.0 67.0] / (250.0 * 20.0))}]
+    list [near [dict get $f psr_4k_db] $at4 0.01] [near [dict get $f psr_20k_db] $at20 0.01] \
+        [expr {[dict get $f psr_4k_db] > [dict get $f psr_20k_db] + 10}]
+} -cleanup {removeDirectory ac_run} -result {1 1 1}
+
+test ac-13 {the return run's loss is negative and read at 4 kHz} -body {
+    set f [ac_edges::report [run_folder]]
+    near [dict get $f return_shift_db] [expr {20 * log10(0.99)}] 0.0002
+} -cleanup {removeDirectory ac_run} -result 1
+
+test ac-14 {the coupled run's peak is read from its own sweeps} -body {
+    set f [ac_edges::report [run_folder]]
+    # a peak as broad as Q 5 has its highest point on the fine grid, below 107 kHz
+    set highest 0
+    for {set x 60000.0} {$x <= 180000.0} {set x [expr {$x + 250.0}]} {
+        set highest [expr {max($highest, [response $x 25000.0 150.0 32000.0 107000.0 5.0])}]
+    }
+    set true [expr {20 * log10($highest / [response 4000.0 25000.0 150.0 32000.0 107000.0 5.0])}]
+    list [near [dict get $f peak_couple_db] $true 0.01] [expr {[dict get $f peak_db] > [dict get $f peak_couple_db] + 15}]
+} -cleanup {removeDirectory ac_run} -result {1 1}
+
+test ac-15 {a missing sweep of the supply is an error} -body {
+    ac_edges::report [run_folder psr.dat]
+} -cleanup {removeDirectory ac_run} -returnCodes error -match glob -result {no waveform file *psr.dat}
+
+test ac-16 {a missing return run is an error} -body {
+    ac_edges::report [run_folder ac_return.dat]
+} -cleanup {removeDirectory ac_run} -returnCodes error -match glob -result {no waveform file *ac_return.dat}
+
 cleanupTests

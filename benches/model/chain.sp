@@ -6,7 +6,7 @@
 .include benches/chain_sources.spice
 
 vemf emf vref dc 0 ac 1
-xdut vdd 0 inp vref ibias code5 code4 code3 code2 code1 code0 hold fast dout tilvox_analog
+xdut vdd 0 inp vref vref ibias code5 code4 code3 code2 code1 code0 hold fast dout tilvox_analog
 cdout dout 0 100f
 .csparam vdd_value = {vdd}
 

@@ -9,7 +9,7 @@
 * the chain's noise at amp1's input, where make ber injects it.
 vemf emf vref dc 0 ac 0
 vbehind inp chain_in dc 0 ac 0
-xdut vdd 0 chain_in vref ibias code5 code4 code3 code2 code1 code0 hold fast dout tilvox_analog
+xdut vdd 0 chain_in vref vref ibias code5 code4 code3 code2 code1 code0 hold fast dout tilvox_analog
 cdout dout 0 100f
 .csparam vdd_value = {vdd}
 
