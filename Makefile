@@ -51,11 +51,18 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 	@test -s $@ || { echo "magic wrote no GDS for $*"; tail -20 $(BUILD)/layout/$*.log; exit 1; }
 
 $(BUILD)/layout/tilvox_stage1.gds: layout/amp1.tcl layout/feedback.tcl layout/trimdac.tcl
+$(BUILD)/layout/tilvox_stage2.gds: layout/amp1.tcl layout/feedback.tcl
 
-# The committed picture of stage1 is made from the built GDS.
-picture: doc/stage1_layout.png
+# The macro reads every block's GDS and writes its LEF beside the build.
+$(BUILD)/layout/tilvox_analog.gds: $(filter-out $(BUILD)/layout/tilvox_analog.gds,$(GDS))
+
+# The committed pictures of stage1 and of the macro are made from the built GDS.
+picture: doc/stage1_layout.png doc/analog_layout.png
 
 doc/stage1_layout.png: $(BUILD)/layout/tilvox_stage1.gds scripts/layout_png.py
+	$(PYTHON_EXE) scripts/layout_png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
+
+doc/analog_layout.png: $(BUILD)/layout/tilvox_analog.gds scripts/layout_png.py
 	$(PYTHON_EXE) scripts/layout_png.py $< $(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp $@
 
 # The datasheet's plots are drawn from the run folders of the last

@@ -1,7 +1,7 @@
 * TILVOX frame bench: power-up, trim search, acquisition window, then 20 and 50 uV frames at 4 and 2 kbit/s
-.include cells/tilvox_stage2.spice
 .include cells/tilvox_analog.spice
 .include cells/tilvox.spice
+.include benches/macro_wires.spice
 .include benches/frame_stimulus.spice
 .include benches/macro_sources.spice
 .include benches/load_idle.spice

@@ -1,5 +1,4 @@
 * TILVOX loop bench: loop gain of amp1 and amp2 in place by Tian's method, servo in normal mode
-.include cells/tilvox_stage2.spice
 .include benches/chain_sources.spice
 
 vemf emf vref dc 0
@@ -20,11 +19,11 @@ vprobe2 amp2_out out2 dc 0 ac 0
 iprobe2 0 out2 dc 0 ac 0
 xservo vdd 0 vref out2 sum1 ib_servo hold fast tilvox_servo
 xslicer vdd 0 out2 vref dout ib_slicer tilvox_slicer
-cw_sum1 sum1 0 80f
-cw_out1 out1 0 150f
-cw_out2 out2 0 150f
-cw_vref vref 0 300f
-cw_bias ib_amp1 0 50f
+cw_sum1 sum1 0 34f
+cw_out1 out1 0 29f
+cw_out2 out2 0 116f
+cw_vref vref 0 221f
+cw_bias ib_amp1 0 91f
 cdout dout 0 100f
 
 .control

@@ -1,6 +1,6 @@
 * TILVOX noise bench: input-referred at the EMF from .noise, servo in normal mode
-.include cells/tilvox_stage2.spice
 .include cells/tilvox_analog.spice
+.include benches/chain_wires.spice
 .include benches/chain_sources.spice
 
 vemf emf vref dc 0 ac 1

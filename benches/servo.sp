@@ -1,7 +1,7 @@
 * TILVOX servo bench: power-up, RST_N release and the acquisition window at code 32, then a 10 uV EMF step with a 100 us edge
-.include cells/tilvox_stage2.spice
 .include cells/tilvox_analog.spice
 .include cells/tilvox.spice
+.include benches/macro_wires.spice
 .include benches/servo_stimulus.spice
 .include benches/macro_sources.spice
 .include benches/load_idle.spice

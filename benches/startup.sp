@@ -1,7 +1,7 @@
-* TILVOX startup bench: a 3 mV offset trimmed at a first power-up, then a power cycle, the stored code loaded and RST_N released
-.include cells/tilvox_stage2.spice
+* TILVOX startup bench: a 3 mV offset trimmed at a first power-up, then a power cycle with 0.35 mV of drift, the stored code loaded and RST_N released
 .include cells/tilvox_analog.spice
 .include cells/tilvox.spice
+.include benches/macro_wires.spice
 .include benches/macro_sources.spice
 
 * SEQUENCE
@@ -18,9 +18,12 @@ vstart start_source 0 pwl(0 0 0.6m 0 0.601m {vdd} 3.4m {vdd} 3.401m 0)
 vload load_source 0 pwl(0 0 4.8m 0 4.801m {vdd} 5.2m {vdd} 5.201m 0)
 rload load_source trim_load 1k
 
-* PLANTED OFFSET
-* A 3 mV EMF at DC stands for a part with 3 mV of input offset.
-vemf emf vref dc 3m
+* PLANTED OFFSET AND DRIFT
+* A 3 mV EMF at DC stands for a part with 3 mV of input offset. During the
+* power cycle it grows by 0.35 mV, more than a 27 C code drifts at the
+* temperature and supply ends in any of the trim bench's 30 mismatch samples
+* (192 uV at worst), so the stored code is loaded into a part that has moved.
+vemf emf vref pwl(0 3m 3.6m 3m 3.7m 3.35m)
 
 * CODE STORE
 * The tester's memory: TRIM_CODE latched at 3.3 ms and driven back on TRIM_IN.

@@ -1,6 +1,6 @@
 * TILVOX trim bench: offset before trim, the search on operating points, the residual, then the same code at -40 and 85 C at both supply limits
-.include cells/tilvox_stage2.spice
 .include cells/tilvox_analog.spice
+.include benches/chain_wires.spice
 .include benches/chain_sources.spice
 
 vemf emf vref dc 0

@@ -258,52 +258,3 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 360 3080 0 0 {name=CC2 W=17 L=17 MF=1}
 C {devices/lab_pin.sym} 360 3050 0 1 {name=l156 lab=OUT}
 C {devices/lab_pin.sym} 360 3110 0 1 {name=l157 lab=GN}
 T {Miller, GBW with the pairs' gm} 300 3130 0 0 0.2 0.2 {}
-T {Wire loads} -80 3440 0 0 0.4 0.4 {}
-C {devices/capa.sym} 0 3520 0 0 {name=Cw1 value=20f}
-C {devices/lab_pin.sym} 0 3490 0 1 {name=l158 lab=OUT}
-C {devices/lab_pin.sym} 0 3550 0 1 {name=l159 lab=VSS}
-T {wire load on OUT} -60 3570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 3520 0 0 {name=Cw2 value=5f}
-C {devices/lab_pin.sym} 360 3490 0 1 {name=l160 lab=GP}
-C {devices/lab_pin.sym} 360 3550 0 1 {name=l161 lab=VSS}
-T {wire load on GP} 300 3570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 3520 0 0 {name=Cw3 value=5f}
-C {devices/lab_pin.sym} 720 3490 0 1 {name=l162 lab=GN}
-C {devices/lab_pin.sym} 720 3550 0 1 {name=l163 lab=VSS}
-T {wire load on GN} 660 3570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 3520 0 0 {name=Cw4 value=5f}
-C {devices/lab_pin.sym} 1080 3490 0 1 {name=l164 lab=MIR}
-C {devices/lab_pin.sym} 1080 3550 0 1 {name=l165 lab=VSS}
-T {wire load on MIR} 1020 3570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1440 3520 0 0 {name=Cw5 value=5f}
-C {devices/lab_pin.sym} 1440 3490 0 1 {name=l166 lab=FP1}
-C {devices/lab_pin.sym} 1440 3550 0 1 {name=l167 lab=VSS}
-T {wire load on FP1} 1380 3570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 3520 0 0 {name=Cw6 value=5f}
-C {devices/lab_pin.sym} 1800 3490 0 1 {name=l168 lab=FP2}
-C {devices/lab_pin.sym} 1800 3550 0 1 {name=l169 lab=VSS}
-T {wire load on FP2} 1740 3570 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 3740 0 0 {name=Cw7 value=5f}
-C {devices/lab_pin.sym} 0 3710 0 1 {name=l170 lab=FN1}
-C {devices/lab_pin.sym} 0 3770 0 1 {name=l171 lab=VSS}
-T {wire load on FN1} -60 3790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 360 3740 0 0 {name=Cw8 value=5f}
-C {devices/lab_pin.sym} 360 3710 0 1 {name=l172 lab=FN2}
-C {devices/lab_pin.sym} 360 3770 0 1 {name=l173 lab=VSS}
-T {wire load on FN2} 300 3790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 720 3740 0 0 {name=Cw9 value=10f}
-C {devices/lab_pin.sym} 720 3710 0 1 {name=l174 lab=TN}
-C {devices/lab_pin.sym} 720 3770 0 1 {name=l175 lab=VSS}
-T {wire load on TN} 660 3790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1080 3740 0 0 {name=Cw10 value=10f}
-C {devices/lab_pin.sym} 1080 3710 0 1 {name=l176 lab=TP}
-C {devices/lab_pin.sym} 1080 3770 0 1 {name=l177 lab=VSS}
-T {wire load on TP} 1020 3790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1440 3740 0 0 {name=Cw11 value=10f}
-C {devices/lab_pin.sym} 1440 3710 0 1 {name=l178 lab=INP}
-C {devices/lab_pin.sym} 1440 3770 0 1 {name=l179 lab=VSS}
-T {wire load on INP} 1380 3790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 1800 3740 0 0 {name=Cw12 value=10f}
-C {devices/lab_pin.sym} 1800 3710 0 1 {name=l180 lab=INN}
-C {devices/lab_pin.sym} 1800 3770 0 1 {name=l181 lab=VSS}
-T {wire load on INN} 1740 3790 0 0 0.2 0.2 {}

@@ -5,11 +5,4 @@ xstage2 VDD VSS out1 VREF out2 out2 ib_amp2 tilvox_stage2
 xservo VDD VSS VREF out2 sum1 ib_servo HOLD FAST tilvox_servo
 xslicer VDD VSS out2 VREF DOUT ib_slicer tilvox_slicer
 
-* WIRE LOADS
-* out1 crosses from stage1 to stage2; out2 runs to the slicer and the servo
-cw_out1 out1 VSS 150f
-cw_out2 out2 VSS 150f
-cw_sum1 sum1 VSS 80f
-cw_vref VREF VSS 300f
-cw_bias ib_amp1 VSS 50f
 .ends tilvox_analog

@@ -23,10 +23,6 @@ C {sky130_fd_pr/cap_mim_m3_1.sym} 300 0 0 0 {name=C1 W=30 L=30}
 C {devices/lab_pin.sym} 300 -30 0 1 {name=l7 lab=IBIAS}
 C {devices/lab_pin.sym} 300 30 0 1 {name=l8 lab=VSS}
 T {1.8 pF filters bench noise on the gate line} 320 -10 0 0 0.2 0.2 {}
-C {devices/capa.sym} 500 0 0 0 {name=Cw1 value=30f}
-C {devices/lab_pin.sym} 500 -30 0 1 {name=l9 lab=IBIAS}
-C {devices/lab_pin.sym} 500 30 0 1 {name=l10 lab=VSS}
-T {IBIAS line to five mirror gates} 520 -10 0 0 0.2 0.2 {}
 T {MIRROR OUTPUTS} -20 180 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8.sym} 0 300 0 0 {name=M1 L=8 W=8 nf=2}
 C {devices/lab_pin.sym} 20 270 0 1 {name=l11 lab=IB_AMP1}

@@ -118,19 +118,3 @@ C {devices/lab_pin.sym} 1800 600 0 0 {name=l70 lab=NZ}
 C {devices/lab_pin.sym} 1840 630 0 1 {name=l71 lab=OUT}
 C {devices/lab_pin.sym} 1840 600 0 1 {name=l72 lab=VDD}
 T {drives buf_1 and 10 fF} 1860 590 0 0 0.2 0.2 {}
-C {devices/capa.sym} 0 800 0 0 {name=Cw1 value=5f}
-C {devices/lab_pin.sym} 0 770 0 1 {name=l73 lab=NA}
-C {devices/lab_pin.sym} 0 830 0 1 {name=l74 lab=VSS}
-T {wiring} 40 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 260 800 0 0 {name=Cw2 value=5f}
-C {devices/lab_pin.sym} 260 770 0 1 {name=l75 lab=NB}
-C {devices/lab_pin.sym} 260 830 0 1 {name=l76 lab=VSS}
-T {wiring} 300 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 520 800 0 0 {name=Cw3 value=3f}
-C {devices/lab_pin.sym} 520 770 0 1 {name=l77 lab=NX}
-C {devices/lab_pin.sym} 520 830 0 1 {name=l78 lab=VSS}
-T {wiring} 560 790 0 0 0.2 0.2 {}
-C {devices/capa.sym} 780 800 0 0 {name=Cw4 value=10f}
-C {devices/lab_pin.sym} 780 770 0 1 {name=l79 lab=INP}
-C {devices/lab_pin.sym} 780 830 0 1 {name=l80 lab=VSS}
-T {wiring from amp2} 820 790 0 0 0.2 0.2 {}

@@ -6,6 +6,139 @@ namespace eval amp1 {
     variable lane_offset 0.685      ;# ring centreline to the lane beside a device
     variable track_pitch 0.8
     variable device_gap 2.4
+    variable design {}              ;# sizes of the cell being drawn
+}
+
+# SIZES
+# Both amplifiers share one topology and one floorplan. Row entries are
+# {name type w l nf gate near far ?body?} with w per finger. Resistor chains
+# are {first count side net_a net_b} on an array of equal units; tie is the
+# unit whose ring contact takes VSS down to the lower channel. The input pairs
+# give l and the fingers of one segment (four segments a side). The Miller
+# capacitors are squares of the given side, with their top plates joined by a
+# metal4 strap offset from CC1's centre and their lower plates on the nets in
+# plates (CC1, then CC2). Resistor units divide every chain's length exactly.
+# amp2's band is set by its summing column, 65 um units under the NMOS pair.
+set amp1::designs {
+    tilvox_amp1 {
+        band 72.0
+        bias_top {
+            {MB0 pfet_01v8 8 4 1 IB IB VDD}
+            {MB1 pfet_01v8 8 4 1 IB NB VDD}
+            {MB3 pfet_01v8 8 4 1 IB VCN VDD}
+            {MB12 pfet_01v8 8 4 1 IB VABN VDD}
+            {MB14 pfet_01v8 8 4 1 PG PG SBD}
+            {MB6 pfet_01v8 1 4 1 VCP VCP SCP}
+            {MB7 pfet_01v8_lvt 1 2 1 XP XP VDD}
+            {MB8 pfet_01v8_lvt 4 0.5 1 VABP VABP XP far}
+        }
+        bias_bottom {
+            {MB2 nfet_01v8 2 2 1 NB NB VSS}
+            {MB13 nfet_01v8 2 2 1 NB PG VSS}
+            {MB5 nfet_01v8 2 2 1 NB VCP VSS}
+            {MB9 nfet_01v8 2 2 1 NB VABP VSS}
+            {MB4 nfet_01v8 0.5 5 1 VCN VCN SCN}
+            {MB10 nfet_01v8 1 1 1 XN XN VSS}
+            {MB11 nfet_01v8_lvt 2 0.5 1 VABN VABN XN}
+        }
+        upper {
+            unit 53.5 units 28 tie 14
+            chains {{0 12 top SBD VDD} {12 12 top VDD SCP} {24 2 top S5 VDD} {26 2 top VDD S6}}
+        }
+        fold_top {
+            {M14 pfet_01v8 8 4 9 IB TP VDD}
+        }
+        fold_bottom {
+            {M11 nfet_01v8 4 2 2 VCN MIR FN1}
+            {M9 nfet_01v8 10 4 2 MIR FN1 S9}
+            {M10 nfet_01v8 10 4 2 MIR FN2 S10}
+            {M12 nfet_01v8 4 2 2 VCN GN FN2}
+        }
+        sum_top {
+            {M7 pfet_01v8 10 1 1 VCP MIR FP1}
+            {M5 pfet_01v8 8 4 6 PG FP1 S5}
+            {M6 pfet_01v8 8 4 6 PG FP2 S6}
+            {M8 pfet_01v8 10 1 1 VCP GP FP2}
+        }
+        lower {
+            unit 35 units 32 tie 27
+            chains {{0 4 bottom S9 VSS} {4 4 bottom VSS S10} {8 24 bottom SCN VSS}}
+        }
+        tail {M13 nfet_01v8 2 2 9 NB TN VSS}
+        npair {l 1 nf 4}
+        ppair {l 0.75 nf 8}
+        out_top {
+            {MAB1 pfet_01v8_lvt 4 0.5 1 VABP GN GP far}
+            {MOP pfet_01v8_lvt 1 2 4 GP OUT VDD}
+        }
+        out_bottom {
+            {MAB2 nfet_01v8_lvt 2 0.5 1 VABN GP GN}
+            {MON nfet_01v8 1 1 4 GN OUT VSS}
+        }
+        miller {side 29.5 strap -7.0 plates {GP GN}}
+    }
+    tilvox_amp2 {
+        band 102.0
+        bias_top {
+            {MB0 pfet_01v8 8 4 2 IB IB VDD}
+            {MB1 pfet_01v8 8 4 1 IB NB VDD}
+            {MB3 pfet_01v8 8 4 1 IB VCN VDD}
+            {MB12 pfet_01v8 8 4 1 IB VABN VDD}
+            {MB14 pfet_01v8 8 4 1 PG PG SBD}
+            {MB6 pfet_01v8 0.5 4 1 VCP VCP SCP}
+            {MB7 pfet_01v8_lvt 1 2 1 XP XP VDD}
+            {MB8 pfet_01v8_lvt 4 0.5 1 VABP VABP XP far}
+        }
+        bias_bottom {
+            {MB2 nfet_01v8 2 2 1 NB NB VSS}
+            {MB13 nfet_01v8 2 2 1 NB PG VSS}
+            {MB5 nfet_01v8 2 2 1 NB VCP VSS}
+            {MB9 nfet_01v8 2 2 1 NB VABP VSS}
+            {MB4 nfet_01v8 0.5 10 1 VCN VCN SCN}
+            {MB10 nfet_01v8 1 1 1 XN XN VSS}
+            {MB11 nfet_01v8_lvt 2 0.5 1 VABN VABN XN}
+        }
+        upper {
+            unit 86.5 units 24 tie 12
+            chains {{0 10 top SBD VDD} {10 10 top VDD SCP} {20 2 top S5 VDD} {22 2 top VDD S6}}
+        }
+        fold_top {
+            {M14 pfet_01v8 8 4 6 IB TP VDD}
+        }
+        fold_bottom {
+            {M11 nfet_01v8 4 2 1 VCN MIR FN1}
+            {M9 nfet_01v8 8 4 1 MIR FN1 S9}
+            {M10 nfet_01v8 8 4 1 MIR FN2 S10}
+            {M12 nfet_01v8 4 2 1 VCN GN FN2}
+        }
+        sum_top {
+            {M7 pfet_01v8 6 1 1 VCP MIR FP1}
+            {M5 pfet_01v8 8 4 5 PG FP1 S5}
+            {M6 pfet_01v8 8 4 5 PG FP2 S6}
+            {M8 pfet_01v8 6 1 1 VCP GP FP2}
+        }
+        lower {
+            unit 65 units 28 tie 23
+            chains {{0 4 bottom S9 VSS} {4 4 bottom VSS S10} {8 20 bottom SCN VSS}}
+        }
+        tail {M13 nfet_01v8 2 2 6 NB TN VSS}
+        npair {l 1 nf 1}
+        ppair {l 0.75 nf 2}
+        out_top {
+            {MAB1 pfet_01v8_lvt 4 0.5 1 VABP GN GP far}
+            {MOP pfet_01v8_lvt 1 2 4 GP OUT VDD}
+        }
+        out_bottom {
+            {MAB2 nfet_01v8_lvt 2 0.5 1 VABN GP GN}
+            {MON nfet_01v8 1 1 4 GN OUT VSS}
+        }
+        miller {side 17 strap -4.0 plates {GP GN}}
+    }
+}
+
+proc amp1::size {key args} {
+    variable design
+    dict get $design $key {*}$args
 }
 
 # DRAWING HELPERS
@@ -254,10 +387,10 @@ proc amp1::row {row x specs} {
 # segments join the rows and leave towards the channels. The module is centred
 # on x and starts a little above y.
 proc amp1::pair {kind x y} {
+    set l [size ${kind}pair l]
+    set nf [size ${kind}pair nf]
     if {$kind eq "n"} {
         set type nfet_01v8_lvt
-        set l 1
-        set nf 4
         set gap 1.0
         set source TN
         set drain_a FP1
@@ -265,8 +398,6 @@ proc amp1::pair {kind x y} {
         set up [list FP1 FP2 INN]
     } else {
         set type pfet_01v8_lvt
-        set l 0.75
-        set nf 8
         set gap 0.64
         set source TP
         set drain_a FN1
@@ -518,13 +649,16 @@ proc amp1::route {channel y1 capacity} {
 
 # BLOCK
 
-proc amp1::draw {} {
+proc amp1::draw {{cell tilvox_amp1}} {
     variable pins
     variable tracks
     variable frame
+    variable designs
+    variable design
+    set design [dict get $designs $cell]
     set pins {}
     set tracks {}
-    load tilvox_amp1
+    load $cell
     box values 0 0 0 0
 
     # FLOORPLAN
@@ -535,7 +669,7 @@ proc amp1::draw {} {
     set ct_tracks 10
     set y_cb 16.5
     set y_mid [expr {$y_cb + 1.6 + $cb_tracks * 0.8}]
-    set band 72.0
+    set band [size band]
     set y_ct [expr {$y_mid + $band}]
     set y_row [expr {$y_ct + 1.6 + $ct_tracks * 0.8}]
     set height [snap [expr {$y_row + 0.6 + 11.84 + 3.885}]]
@@ -545,35 +679,17 @@ proc amp1::draw {} {
 
     # BIAS COLUMN
     set x_b 3.0
-    set right_top [row top $x_b {
-        {MB0 pfet_01v8 8 4 1 IB IB VDD}
-        {MB1 pfet_01v8 8 4 1 IB NB VDD}
-        {MB3 pfet_01v8 8 4 1 IB VCN VDD}
-        {MB12 pfet_01v8 8 4 1 IB VABN VDD}
-        {MB14 pfet_01v8 8 4 1 PG PG SBD}
-        {MB6 pfet_01v8 1 4 1 VCP VCP SCP}
-        {MB7 pfet_01v8_lvt 1 2 1 XP XP VDD}
-        {MB8 pfet_01v8_lvt 4 0.5 1 VABP VABP XP far}
-    }]
-    set right_bottom [row bottom $x_b {
-        {MB2 nfet_01v8 2 2 1 NB NB VSS}
-        {MB13 nfet_01v8 2 2 1 NB PG VSS}
-        {MB5 nfet_01v8 2 2 1 NB VCP VSS}
-        {MB9 nfet_01v8 2 2 1 NB VABP VSS}
-        {MB4 nfet_01v8 0.5 5 1 VCN VCN SCN}
-        {MB10 nfet_01v8 1 1 1 XN XN VSS}
-        {MB11 nfet_01v8_lvt 2 0.5 1 VABN VABN XN}
-    }]
+    set right_top [row top $x_b [size bias_top]]
+    set right_bottom [row bottom $x_b [size bias_bottom]]
 
-    # Bias resistors: RB1, RB3, R5 and R6 in units of 53.5 um with their ends
+    # Bias resistors: RB1, RB3, R5 and R6 in equal units with their ends
     # up; the top of the array sits just under the upper channel.
-    set upper [resistors RT 53.5 28 $x_b [expr {$y_ct - 0.8}] top]
-    chain $upper 0 12 top SBD VDD CT
-    chain $upper 12 12 top VDD SCP CT
-    chain $upper 24 2 top S5 VDD CT
-    chain $upper 26 2 top VDD S6 CT
+    set upper [resistors RT [size upper unit] [size upper units] $x_b [expr {$y_ct - 0.8}] top]
+    foreach spec [size upper chains] {
+        chain $upper {*}$spec CT
+    }
     lassign [dict get $upper ring] rx1 ry1 rx2 ry2
-    set tie_x [lindex [dict get $upper xs] 14]
+    set tie_x [lindex [dict get $upper xs] [size upper tie]]
     via li metal3 $tie_x $ry1
     pin CB VSS $tie_x metal3 $ry1
     set x_col [expr {max($right_top, $right_bottom, [lindex [dict get $upper bbox] 2])}]
@@ -597,39 +713,27 @@ proc amp1::draw {} {
 
     # FOLDING COLUMN
     set x_p [expr {$x_v1 + 7.0 + 2.5}]
-    set right_top [row top [expr {$x_p + 3.0}] {
-        {M14 pfet_01v8 8 4 9 IB TP VDD}
-    }]
-    set right_bottom [row bottom $x_p {
-        {M11 nfet_01v8 4 2 2 VCN MIR FN1}
-        {M9 nfet_01v8 10 4 2 MIR FN1 S9}
-        {M10 nfet_01v8 10 4 2 MIR FN2 S10}
-        {M12 nfet_01v8 4 2 2 VCN GN FN2}
-    }]
+    set right_top [row top [expr {$x_p + 3.0}] [size fold_top]]
+    set right_bottom [row bottom $x_p [size fold_bottom]]
     set pmos_pair [pair p [expr {($x_p + 3.0 + $right_top) / 2.0}] [expr {$y_mid + 18.0}]]
     set x_col [expr {max($right_top, $right_bottom, [dict get $pmos_pair right])}]
 
     # SUMMING COLUMN
     set x_n [expr {$x_col + 3.0}]
-    set right_top [row top $x_n {
-        {M7 pfet_01v8 10 1 1 VCP MIR FP1}
-        {M5 pfet_01v8 8 4 6 PG FP1 S5}
-        {M6 pfet_01v8 8 4 6 PG FP2 S6}
-        {M8 pfet_01v8 10 1 1 VCP GP FP2}
-    }]
-    set lower [resistors RL 35 32 $x_n [expr {$y_mid + 1.0}]]
-    chain $lower 0 4 bottom S9 VSS CB
-    chain $lower 4 4 bottom VSS S10 CB
-    chain $lower 8 24 bottom SCN VSS CB
+    set right_top [row top $x_n [size sum_top]]
+    set lower [resistors RL [size lower unit] [size lower units] $x_n [expr {$y_mid + 1.0}]]
+    foreach spec [size lower chains] {
+        chain $lower {*}$spec CB
+    }
     lassign [dict get $lower ring] lx1 ly1 lx2 ly2
-    set tie_x [lindex [dict get $lower xs] 27]
+    set tie_x [lindex [dict get $lower xs] [size lower tie]]
     via li metal3 $tie_x $ly1
     pin CB VSS $tie_x metal3 $ly1
     set lower_right [lindex [dict get $lower bbox] 2]
     set centre [expr {($x_n + $lower_right) / 2.0}]
-    set right_bottom [row bottom [expr {$centre - [guarded_width 2 9] / 2.0}] {
-        {M13 nfet_01v8 2 2 9 NB TN VSS}
-    }]
+    set tail [size tail]
+    set tail_width [guarded_width [lindex $tail 3] [lindex $tail 4]]
+    set right_bottom [row bottom [expr {$centre - $tail_width / 2.0}] [list $tail]]
     set nmos_pair [pair n $centre [expr {$ly2 + 1.5}]]
     lassign [dict get $nmos_pair ring] nx1 ny1 nx2 ny2
     set link_x [expr {$nx1 + 0.5}]
@@ -645,17 +749,13 @@ proc amp1::draw {} {
         pin CT $net $vx metal3 $half
     }
     set x_o [expr {$x_v2 + 3.5}]
-    set right_top [row top $x_o {
-        {MAB1 pfet_01v8_lvt 4 0.5 1 VABP GN GP far}
-        {MOP pfet_01v8_lvt 1 2 4 GP OUT VDD}
-    }]
-    set right_bottom [row bottom $x_o {
-        {MAB2 nfet_01v8_lvt 2 0.5 1 VABN GP GN}
-        {MON nfet_01v8 1 1 4 GN OUT VSS}
-    }]
+    set right_top [row top $x_o [size out_top]]
+    set right_bottom [row bottom $x_o [size out_bottom]]
+    set side [size miller side]
+    set cap_height [expr {$side + 0.4}]
     set cap_top [expr {$y_ct - 1.0}]
-    set cc1 [draw::device cap_mim_m3_1 CC1 $x_o [expr {$cap_top - 29.9}] w 29.5 l 29.5]
-    set cc2 [draw::device cap_mim_m3_1 CC2 $x_o [expr {$cap_top - 29.9 - 4.0 - 29.9}] w 29.5 l 29.5]
+    set cc1 [draw::device cap_mim_m3_1 CC1 $x_o [expr {$cap_top - $cap_height}] w $side l $side]
+    set cc2 [draw::device cap_mim_m3_1 CC2 $x_o [expr {$cap_top - $cap_height - 4.0 - $cap_height}] w $side l $side]
     set c1x [expr {([lindex $cc1 0] + [lindex $cc1 2]) / 2.0}]
     set c1y [expr {([lindex $cc1 1] + [lindex $cc1 3]) / 2.0}]
     set c2y [expr {([lindex $cc2 1] + [lindex $cc2 3]) / 2.0}]
@@ -666,14 +766,17 @@ proc amp1::draw {} {
     set width [snap [expr {$x_out + 4.0}]]
 
     # Top plates joined on metal4 in the gap between the capacitors, and taken
-    # down to metal3 there.
-    rect metal4 [expr {$c1x - 9.0}] [expr {$c2y + 14.0}] [expr {$c1x - 5.0}] [expr {$c1y - 14.0}]
-    via metal3 metal4 [expr {$c1x - 7.0}] $gap_y
-    hwire metal3 [expr {$c1x - 7.3}] [expr {$x_out + 0.2}] $gap_y 0.8
+    # down to metal3 there. The plate edges are reached 0.75 um inside.
+    set strap_x [expr {$c1x + [size miller strap]}]
+    set reach [expr {$side / 2.0 - 0.75}]
+    rect metal4 [expr {$strap_x - 2.0}] [expr {$c2y + $reach}] [expr {$strap_x + 2.0}] [expr {$c1y - $reach}]
+    via metal3 metal4 $strap_x $gap_y
+    hwire metal3 [expr {$strap_x - 0.3}] [expr {$x_out + 0.2}] $gap_y 0.8
     pin CB OUT $x_out metal3 $gap_y
     pin CT OUT $x_out metal3 $gap_y
-    pin CT GP $c1x metal3 [expr {$c1y + 14.0}]
-    pin CB GN $c1x metal3 [expr {$c2y - 14.0}]
+    lassign [size miller plates] plate1 plate2
+    pin CT $plate1 $c1x metal3 [expr {$c1y + $reach}]
+    pin CB $plate2 $c1x metal3 [expr {$c2y - $reach}]
     draw::pin OUT metal3 [snap [expr {$width - 2.0}]] [snap [expr {$gap_y - 1.0}]] $width [snap [expr {$gap_y + 1.0}]]
     hwire metal3 $x_out $width $gap_y 0.8
 

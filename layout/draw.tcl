@@ -148,3 +148,22 @@ proc draw::path {layer width points} {
             [expr {max($x1, $x2) + $half}] [expr {max($y1, $y2) + $half}]
     }
 }
+
+# Box of a placed cell's port label, in the parent's um: x1 y1 x2 y2.
+proc draw::terminal_box {parent cell name} {
+    variable places
+    load $cell
+    select top cell
+    findlabel $name
+    lassign [box values] x1 y1 x2 y2
+    select clear
+    load $parent
+    lassign [dict get $places $parent $cell] x y left bottom right flipped
+    set a [expr {$x1 / 200.0 - $left}]
+    set b [expr {$x2 / 200.0 - $left}]
+    if {$flipped} {
+        lassign [list [expr {$right - $left - $b}] [expr {$right - $left - $a}]] a b
+    }
+    list [expr {$x + $a}] [expr {$y + $y1 / 200.0 - $bottom}] \
+        [expr {$x + $b}] [expr {$y + $y2 / 200.0 - $bottom}]
+}

@@ -135,7 +135,7 @@ proc feedback::tap {row column side} {
     return $centre
 }
 
-proc feedback::draw {} {
+proc feedback::draw {{cell tilvox_feedback}} {
     variable columns
     variable rows
     variable rg_column
@@ -151,7 +151,7 @@ proc feedback::draw {} {
     variable wire
     variable pin
 
-    load tilvox_feedback
+    load $cell
 
     # ARRAY AND GUARD RING
     # Ring vias cover 90% of each side. At 100% the generator puts mcons

@@ -33,6 +33,10 @@ Efold fold_copy 0 force 0 1
 Rfold fold_copy x1.fold2 1e15
 Emir mir_copy 0 force 0 1
 Rmir mir_copy x1.mir2 1e15
+* Vheld ties the C node to VREF itself for the held leakage, so that the hold
+* switch has no voltage across it and carries none of the measured current.
+Vheld held vref dc 0
+Rheld held x1.cint 1e15
 
 .control
 set num_threads=1
@@ -141,9 +145,12 @@ set gm2_slope_min_us = "$&result"
 let result = -1e9
 let result = i(vsum)[0] * 1e9
 set range_lo_na = "$&result"
-let last = length(i(vsum)) - 1
+* The sweep's last point falls short of vc_hi whenever rounding drops a step,
+* so the upper end is read from an operating point of its own.
+alter vforce dc = $vc_hi_value
+op
 let result = -1e9
-let result = i(vsum)[last] * 1e9
+let result = i(vsum) * 1e9
 set range_hi_na = "$&result"
 alter vsense dc = 0
 alter vforce dc = $vref_value
@@ -166,6 +173,21 @@ foreach shift -0.45 0 0.45
   end
 end
 
+* HELD LEAKAGE, HOLD HIGH AND FAST LOW, C NODE ON VREF
+* The main core's sources on the C node follow VREF with it.
+alter rforce r = 1e15
+alter rheld r = 1
+alter vhold_in dc = $vdd_value
+alter vfast_in dc = 0
+op
+let vref_held = v(vref)
+set vref_held_value = "$&vref_held"
+alter vforce dc = $vref_held_value
+op
+let result = -1e9
+let result = abs(i(vheld)) * 1e12
+set leak_held_pa = "$&result"
+
 * CHECKS
 let missing = 0
 let missing = missing + ($ib_v eq -1e9)
@@ -186,6 +208,7 @@ let missing = missing + ($gm2_slope_min_us eq -1e9)
 let missing = missing + ($range_lo_na eq -1e9)
 let missing = missing + ($range_hi_na eq -1e9)
 let missing = missing + ($leak_pa eq -1e9)
+let missing = missing + ($leak_held_pa eq -1e9)
 if missing gt 0
   echo "error: $&missing results failed"
   quit 1
@@ -216,6 +239,7 @@ echo "gm2_slope_min_us = $gm2_slope_min_us"
 echo "range_lo_na = $range_lo_na"
 echo "range_hi_na = $range_hi_na"
 echo "leak_pa = $leak_pa"
+echo "leak_held_pa = $leak_held_pa"
 quit 0
 .endc
 .end

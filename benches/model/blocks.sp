@@ -1,7 +1,6 @@
 * TILVOX model bench: stage1, stage2 and the servo alone, for the parameters of the Verilog-A model
 .include header.spice
 .include cells.spice
-.include cells/tilvox_stage2.spice
 .include benches/model/block_sources.spice
 
 * TRIM CODE 32

@@ -1,8 +1,8 @@
 * TILVOX model bench: the transistor chain from the EMF, trimmed as in the ac bench
 .include header.spice
 .include cells.spice
-.include cells/tilvox_stage2.spice
 .include cells/tilvox_analog.spice
+.include benches/chain_wires.spice
 .include benches/chain_sources.spice
 
 vemf emf vref dc 0 ac 1

@@ -1,8 +1,8 @@
 * TILVOX make ber: transistor chain noise at out2, referred to amp1's input behind the coil
 .include header.spice
 .include cells.spice
-.include cells/tilvox_stage2.spice
 .include cells/tilvox_analog.spice
+.include benches/chain_wires.spice
 .include benches/chain_sources.spice
 
 * A zero-volt source between the coil and INP: .noise referred to it gives

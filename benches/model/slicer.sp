@@ -1,7 +1,6 @@
 * TILVOX model bench: slicer thresholds and delay at out2, and stage2's output limits
 .include header.spice
 .include cells.spice
-.include cells/tilvox_stage2.spice
 .include benches/model/block_sources.spice
 
 * STIMULUS AT STAGE2'S INPUT
