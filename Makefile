@@ -22,12 +22,12 @@ cells/tilvox_feedback2.spice_GEN  := cells/gen_feedback.tcl
 benches/frame_stimulus.spice_GEN  := scripts/gen_frame_stimulus.tcl
 benches/servo_stimulus.spice_GEN  := scripts/gen_servo_stimulus.tcl
 
-.PHONY: all build netlist logic layout picture plots generated check-generated unit frame test crossings clean
+.PHONY: all build netlist logic layout pex picture plots generated check-generated unit frame test crossings clean
 .DELETE_ON_ERROR:
 
 all: frame
 
-build: netlist logic layout check-generated
+build: netlist logic layout pex check-generated
 
 netlist: $(NETLISTS)
 
@@ -52,6 +52,29 @@ $(BUILD)/layout/%.gds: layout/%.tcl layout/draw.tcl
 
 $(BUILD)/layout/tilvox_stage1.gds: layout/amp1.tcl layout/feedback.tcl layout/trimdac.tcl
 $(BUILD)/layout/tilvox_stage2.gds: layout/amp1.tcl layout/feedback.tcl
+
+# EXTRACTIONS FOR THE CHAIN BENCHES
+# Each drawn block that the chain benches hold is extracted flat by Magic with
+# every capacitance, and its parallel transistor fingers are merged (m and
+# mult), which makes a chain transient three to four times faster for the
+# same circuit; the configurations name these files as the blocks' extractions.
+PEX_CELLS := tilvox_stage1 tilvox_stage2 tilvox_servo tilvox_slicer tilvox_bias
+PEX       := $(PEX_CELLS:%=$(BUILD)/pex/%.spice)
+tilvox_stage1_SCH := cells/tilvox_stage1.spice
+tilvox_stage2_SCH := cells/tilvox_stage2.spice
+tilvox_servo_SCH  := $(BUILD)/netlist/tilvox_servo.spice
+tilvox_slicer_SCH := $(BUILD)/netlist/tilvox_slicer.spice
+tilvox_bias_SCH   := $(BUILD)/netlist/tilvox_bias.spice
+
+pex: $(PEX)
+
+.SECONDEXPANSION:
+$(BUILD)/pex/%.spice: $(BUILD)/layout/%.gds $$($$*_SCH) layout/extract.tcl scripts/merge_fingers.tcl
+	@mkdir -p $(dir $@)
+	CELL=$* magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl > $(BUILD)/pex/$*.log 2>&1 \
+	  || { tail -20 $(BUILD)/pex/$*.log; exit 1; }
+	@test -s $(BUILD)/pex/$*.flat.spice || { echo "magic wrote no extraction for $*"; tail -20 $(BUILD)/pex/$*.log; exit 1; }
+	tclsh scripts/merge_fingers.tcl $(BUILD)/pex/$*.flat.spice $($*_SCH) $* $@
 
 # The macro reads every block's GDS and writes its LEF beside the build.
 $(BUILD)/layout/tilvox_analog.gds: $(filter-out $(BUILD)/layout/tilvox_analog.gds,$(GDS))

@@ -243,12 +243,12 @@ C {devices/lab_pin.sym} -20 2640 0 0 {name=l147 lab=GP}
 C {devices/lab_pin.sym} 20 2610 0 1 {name=l148 lab=VDD}
 C {devices/lab_pin.sym} 20 2640 0 1 {name=l149 lab=VDD}
 T {quiescent current, ratio to MB7} -60 2690 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet_01v8.sym} 360 2640 0 0 {name=MON W=4 L=1 nf=4}
+C {sky130_fd_pr/nfet_01v8.sym} 360 2640 0 0 {name=MON W=4 L=1 nf=1}
 C {devices/lab_pin.sym} 380 2610 0 1 {name=l150 lab=OUT}
 C {devices/lab_pin.sym} 340 2640 0 0 {name=l151 lab=GN}
 C {devices/lab_pin.sym} 380 2670 0 1 {name=l152 lab=VSS}
 C {devices/lab_pin.sym} 380 2640 0 1 {name=l153 lab=VSS}
-T {quiescent current, ratio to MB10} 300 2690 0 0 0.2 0.2 {}
+T {quiescent current, ratio to MB10; drawn as four W 1 fingers, nf 1 here: with nf 4 the kit bin fails its own check (Dsub < 0)} 300 2690 0 0 0.2 0.2 {}
 T {Compensation} -80 3000 0 0 0.4 0.4 {}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 0 3080 0 0 {name=CC1 W=17 L=17 MF=1}
 C {devices/lab_pin.sym} 0 3050 0 1 {name=l154 lab=OUT}

@@ -14,19 +14,25 @@ VREF and a 1 uA bias current from outside and runs from one 1.8 V supply.
 
 ::
 
-    coil (outside)         stage1                        stage2                 slicer
-    EMF-10R-1mH-+-- INP -->[amp1]--+-- out1 -->[amp2]--+-- out2 -->[comp+hyst]--> DOUT
-     2.2nF      |          |  Rf1 |            |  Rf2 |                 ^
-    VREF -------+----------+-[Rg1]+ sum1       +-[Rg2]+          VREF --+
-                              ^   ^                    |
-                 trimdac -----+   +----- servo <-------+  (senses out2 - VREF)
-                 ^ code[5:0]            ^ hold, fast
-                 +------- tilvox_trim (SAR, 10 kHz) <---- DOUT
+    coil (outside)          stage1                          stage2                 slicer
+    EMF-10R-1mH-+-- INP --+-->[amp1]--+-- out1 -->[amp2]--+-- out2 -->[comp+hyst]--> DOUT
+     2.2nF      |       Rdamp  |  Rf1 |            |  Rf2 |                 ^
+    VREFS ------+---------+----+-[Rg1]+ sum1  VREF +-[Rg2]+          VREF --+
+                                  ^   ^                    |
+                     trimdac -----+   +----- servo <-------+  (senses out2 - VREF)
+                     ^ code[5:0]            ^ hold, fast
+                     +------- tilvox_trim (SAR, 10 kHz) <---- DOUT
+
+VREFS is the input's own reference: the 10 kOhm damping resistor (Rdamp)
+and Rg1 return on it, and it is joined to VREF only outside the macro, at
+the coil's cold end. Stage2's Rg2, the servo and the slicer return on VREF.
 
 Every figure in this sheet names its source. Chain figures come from the
-CI run named under Characteristics, which simulates the extracted layout of
-stage1 (amp1, its feedback resistors and the trim DAC) with the other blocks
-as schematics with estimated wire loads. Model figures come from the
+run named under Characteristics, which simulates the extractions of the five
+drawn blocks (stage1, stage2, the servo, the slicer and the bias) joined by
+the macro's schematic, with the top-level wire loads read from the macro's
+extraction. The rows of the analog macro's own configuration simulate the
+flat extraction of the whole drawn macro. Model figures come from the
 Verilog-A model of the chain, whose parameters are taken from block
 simulations at the same corner.
 
@@ -48,10 +54,14 @@ Pins
      - in
      - VREF +- 50 uV
      - hot end of the coil
+   * - VREFS
+     - in
+     - VREF
+     - the input's own reference: the damping resistor and Rg1; join it to VREF at the coil's cold end and nowhere else
    * - VREF
      - in
      - VDD/2
-     - reference of every stage and cold end of the coil
+     - reference of stage2, the servo and the slicer
    * - IBIAS
      - in
      - 1 uA sunk
@@ -353,19 +363,110 @@ The same seeds serve every amplitude, so the points of one curve are not
 independent. The sweep took 6,661 CPU seconds of ngspice runs (56 min 41 s
 on two runs at a time).
 
-Layout of stage1
-----------------
+Layout and pin placement
+------------------------
 
-Stage1 (amp1 with common-centroid input pairs, its Rg1 and Rf1 resistor
-units and the trim DAC) is drawn in Magic and measures 369 x 134 um,
-49,539 um2. It passes DRC in Magic and KLayout and LVS, and its extraction
-(3,148 fF of wiring) is what every chain figure above simulates. The rest
-of the macro is not drawn yet.
+The analog macro tilvox_analog is drawn in Magic (layout/tilvox_analog.tcl,
+`make layout`) from the GDS of its five blocks and measures 1122.9 x
+489.6 um, 0.550 mm2. Stage1 sits at the lower left with the servo to its
+right, so that sum1 stays short; the bias, stage2 and the slicer form the
+upper row. Blocks are wired in the channels between them, horizontally on
+metal3 and vertically on metal4. A VSS ring (outside) and a VDD ring
+(inside), each 4 um wide, run around the macro on metal4 and metal5, and
+metal5 straps tie every block's rails to them. The LEF (CLASS BLOCK) is
+written by Magic into build/lef/tilvox_analog.lef with the GDS.
 
-.. image:: stage1_layout.png
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - edge
+     - layer
+     - centre (um, in the LEF's coordinates)
+   * - INP
+     - left
+     - metal3
+     - 0, 51.9
+   * - VREFS
+     - left
+     - metal3
+     - 0, 56.4
+   * - VREF
+     - left
+     - metal3
+     - 0, 280.4
+   * - IBIAS
+     - left
+     - metal3
+     - 0, 343.0
+   * - D5 to D0
+     - bottom
+     - metal4
+     - 309.9, 314.1, 320.1, 326.1, 332.1 and 338.1, 0
+   * - HOLD, FAST
+     - bottom
+     - metal4
+     - 437.0 and 440.5, 0
+   * - DOUT
+     - bottom
+     - metal4
+     - 1098.9, 0
+   * - VSS
+     - bottom, the outer ring
+     - metal5
+     - the whole bottom edge, 4 um deep
+   * - VDD
+     - top, from the inner ring
+     - metal4
+     - 561.5, 489.6 (10 um wide)
+
+INP and VREFS enter side by side with a VSS shield above and below them on
+metal3. The logic pins leave at the bottom, at least 250 um from INP, and
+out2 and DOUT run in the upper and right channels, away from INP and sum1.
+VREFS carries no current but the input's, 0.87 Ohm of top-level metal from
+its pin to stage1; VREF is drawn 3 um wide, 10.5 Ohm from its pin to
+stage2's Rg2 and 3.8 and 20.6 Ohm further to the slicer and the servo, as
+the drawing script adds up its widths and lengths (extraction is
+capacitance only). No wire is shared between VREFS and VREF inside the
+macro.
+
+The coupling capacitances read from the macro's flat extraction are at most
+0.31 fF from any of out2, DOUT, D5 to D0, HOLD and FAST to INP or sum1
+(D1 to sum1), against a budget of 1 fF; none of them reaches INP at all.
+CLK does not enter the analog macro. The figures are those of the coupling
+bench of signoff/tilvox_analog.toml (scripts/coupling.tcl).
+
+.. list-table::
+   :header-rows: 1
+
+   * - block
+     - size (um)
+     - area (um2)
+   * - tilvox_stage1
+     - 374.0 x 138.4
+     - 51,775
+   * - tilvox_stage2
+     - 313.0 x 154.8
+     - 48,465
+   * - tilvox_servo
+     - 644.9 x 238.5
+     - 153,770
+   * - tilvox_slicer
+     - 195.9 x 53.2
+     - 10,419
+   * - tilvox_bias
+     - 85.6 x 54.1
+     - 4,634
+   * - tilvox_analog
+     - 1122.9 x 489.6
+     - 549,758
+
+.. image:: analog_layout.png
 
 The picture is drawn by scripts/layout_png.py (`make picture`) from the
-built GDS, in the kit's KLayout layer colours.
+built GDS, in the kit's KLayout layer colours. Each block passes DRC in
+Magic and KLayout and LVS in its configuration, and the whole macro passes
+both again, with its LEF, in signoff/tilvox_analog.toml.
 
 Plots
 -----

@@ -163,6 +163,67 @@ Layout of stage1
   first stage the ac bench at tt reads an upper edge of 42.9 kHz, against
   44.7 kHz on the schematic, with the gain at 4 kHz unchanged at 88.05 dB.
 
+Layout of the macro
+-------------------
+
+- With amp2's middle band 98 um tall, LVS reported the ports VSS and INP
+  shorted through the substrate. The cause was not isolated further than the
+  band's height: 101 um was the first to pass, and 102 um is drawn.
+- The bias block's resistor array had metal1 over only the middle 90% of its
+  guard ring's lower side, copied from the feedback array's rule. The last
+  chain ends one unit from the corner, so its VSS strap landed on bare local
+  interconnect and one resistor end stayed open in LVS. That side now has
+  metal1 over its whole length.
+- Splitting a device into fingers moves its operating point: the kit's
+  models give a W 8, nf 2 device about 7 mV more on a 1 uA diode than two
+  W 4, nf 1 devices. On the extracted slicer the supply current fell from
+  1.60 to 1.50 uA with the output high, entirely from the split, and the
+  wiring added 0.12 to 0.18 us of delay (slicer_tran at tt). The bias
+  block's 200 um resistors drawn as nine 22.22 um units extract 207.6 kOhm
+  with their heads, equal in all six branches, so the mirror ratio holds.
+- With FAST low the servo's fast core was held only by off devices, and at
+  ff_hot fold1f to mir2f settled between 0 and 82 mV. Five clamps gated by
+  FAST's complement now hold them at VREF, and the C node's leakage at
+  ff_hot with the servo held fell from 10.0 to 3.7 pA (servo_hold, before
+  and after the clamps, HOLD high and FAST low).
+- The servo's hold bench forced the C node to read the held leakage, but
+  with HOLD high the hold switch joins the node to VREF, so the force read
+  the switch (47.8 uA). A probe that ties the C node to VREF through a source
+  of its own now reads the held leakage.
+- In the first top-level drawing every VREF wire was 0.6 um wide, 91 Ohm in
+  all as the script adds it up, against Rg2's 2 kOhm (up to 4.5%, about
+  0.4 dB of chain gain), which extraction with capacitance only would never
+  show. VREF is drawn 3 um wide, 10.5 Ohm from
+  its pin to stage2 as the drawing script adds it up.
+- The first top-level straps tapped the block rails every 20 um and landed a
+  via3 on the bias block's MIM capacitor under its VSS rail (capm.4,
+  capm.5, via3.1_b). Full-width rails are now carried 1.5 um out of their
+  block and tapped there.
+- The first macro put its VDD pin on the outer ring, which is VSS, and LVS
+  reported VDD and VSS shorted. VDD now reaches the top edge on metal4 from
+  the inner ring, under the outer one.
+- Stage1's own metal5 (VREFS down its left edge and the feedback array's
+  VSS strap) crosses the height of amp1's VDD rail, so a strap along that
+  rail would short it. Stage1 is fed on the trim DAC's VDD rail, which ends
+  on stage1's right edge.
+- With tilvox_analog listed as a cell of signoff/tilvox.toml, the chain
+  benches no longer held stage1 as far as signoff could tell, and chain_gain
+  and input_noise, which are about tilvox_stage1, were not measured. The
+  decks of that configuration include the macro's schematic again, with the
+  top-level wire loads from the macro's extraction; signoff/tilvox_analog.toml
+  runs the same ac bench (benches/ac_macro.sp) on the macro's flat
+  extraction.
+- amp2's output nfet MON was entered as W 4, nf 4, L 1. The kit's model
+  bin for that size fails its own parameter check at tt (Dsub of -1.61), so
+  a chain deck with stage2's schematic stopped before its first point; the
+  drawn stage2 (four W 1 devices) simulated, which hid it. The schematic now
+  gives MON as W 4, nf 1, which simulates and still matches the four drawn
+  fingers in LVS.
+- signoff refuses a schematic with ideal elements for LVS, so the wire
+  estimates left cells/tilvox_analog.spice. They are bench files
+  (benches/chain_wires.spice, benches/macro_wires.spice) on the macro's
+  internal nets.
+
 Simulation time
 ---------------
 
@@ -178,8 +239,32 @@ runs sharing the cores, so they compare only within one entry.
   device, 114 shorted dummies and the resistor units. Over the first 19.3 ms
   of the frame run, dropping the dummies from a copy of the extracted
   netlist took 227 s to 187 s, and merging parallel fingers as well took it
-  to 158 s. This was not adopted: the benches simulate signoff's extraction
-  as it is.
+  to 158 s. This was not adopted then: the benches simulated signoff's
+  extraction as it is.
+- With all five blocks drawn and simulated on signoff's extraction, the
+  frame bench at tt took 757 s of one core on an idle machine, against 7 to
+  9 minutes with stage1 alone drawn, and under full load a frame run took 45
+  to 53 minutes, too long for CI on two cores. Over the first 3 ms of the
+  frame run (power-up and search) the extraction as it is took 67 s of
+  transient for 6469 points and 6071 equations, two thirds of it in device
+  evaluation; with the servo's schematic in its place 58 s. The chain holds
+  818 transistor fingers, each a BSIM4 instance with its own internal
+  drain and source nodes. Merging the parallel fingers into 217 devices with
+  m and mult (layout/extract.tcl and scripts/merge_fingers.tcl, make pex)
+  took the same 3 ms to 21.5 s for 6485 points and 3066 equations. The
+  whole frame bench at tt then took 253 s against 757 s, with the same
+  figures (all 200 half-bits right, chain delays 7.56, 7.06, 7.72 and
+  7.47 us against 7.56, 7.05, 7.72 and 7.47 us, smallest margins 61.20 and
+  59.82 us against 61.21 and 59.82 us), and the ac bench at tt 47 s against
+  88 s with every figure equal to the printed digits (88.001 dB, 35.238 kHz,
+  134.45 Hz, peak 6.85 dB, 72.59 and 58.94 dB of supply rejection). mult
+  carries the finger count into the kit's mismatch term, so one merged
+  device draws the spread of all its fingers together; the 30 trim samples
+  are therefore other draws than on the unmerged netlist (residual offset
+  1.8 to 141.2 uV at tt, 27 min of CPU for the 30). signoff's pex check
+  compares this netlist with the schematic and with its own extraction's
+  capacitance, and the chain configurations name it as each block's
+  extraction.
 - Over the first 19.3 ms of the frame run at tt on the schematic (search,
   acquisition and the 20 uV frame at 4 kbit/s): the default solver took
   136 s and 31174 points, KLU 107 s and 31138 points, with the same chain

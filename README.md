@@ -12,15 +12,18 @@ trim leaves and sets the lower band edge. It runs from 1.71 to 1.89 V over
 -40 to 85 C, with VREF and a 1 uA bias current from outside.
 
 ```
- coil (bench)          stage1                        stage2                 slicer
- EMF-10R-1mH-+-- INP -->[amp1]--+-- out1 -->[amp2]--+-- out2 -->[comp+hyst]--> DOUT
-  2.2nF      |          |  Rf1 |            |  Rf2 |                 ^
- VREF -------+----------+-[Rg1]+ sum1       +-[Rg2]+          VREF --+
-                           ^   ^                    |
-              trimdac -----+   +----- servo <-------+  (senses out2 - VREF)
-              ^ code[5:0]            ^ hold, fast
-              +------- tilvox_trim (SAR, 10 kHz) <---- DOUT
+ coil (outside)          stage1                          stage2                 slicer
+ EMF-10R-1mH-+-- INP --+-->[amp1]--+-- out1 -->[amp2]--+-- out2 -->[comp+hyst]--> DOUT
+  2.2nF      |       Rdamp  |  Rf1 |            |  Rf2 |                 ^
+ VREFS ------+---------+----+-[Rg1]+ sum1  VREF +-[Rg2]+          VREF --+
+                               ^   ^                    |
+                  trimdac -----+   +----- servo <-------+  (senses out2 - VREF)
+                  ^ code[5:0]            ^ hold, fast
+                  +------- tilvox_trim (SAR, 10 kHz) <---- DOUT
 ```
+
+VREFS is the input's own reference (Rg1 and the damping resistor Rdamp),
+joined to VREF only at the coil's cold end.
 
 ## Results
 
