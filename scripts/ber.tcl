@@ -24,6 +24,7 @@ namespace eval ber {
     variable target_fer 1e-3
     variable coil_resistance 10.0
     variable reference 4000.0
+    # runs at once; BER_JOBS in the environment sets it (one ngspice thread each)
     variable jobs 2
     variable cpu_seconds 0.0
 }
@@ -247,6 +248,13 @@ proc ber::plot {folder rows} {
 }
 
 proc ber::main {folder} {
+    variable jobs
+    if {[info exists ::env(BER_JOBS)]} {
+        if {![string is integer -strict $::env(BER_JOBS)] || $::env(BER_JOBS) < 1} {
+            error "BER_JOBS must be a whole number of at least 1, not '$::env(BER_JOBS)'"
+        }
+        set jobs $::env(BER_JOBS)
+    }
     variable corners
     variable rates
     variable amplitudes

@@ -6,6 +6,7 @@
 set here [file dirname [info script]]
 source [file join $here waveform.tcl]
 source [file join $here frames.tcl]
+source [file join $here ac_edges.tcl]
 
 if {[llength $argv] != 3} {
     puts stderr "usage: tclsh scripts/plots.tcl SPEC_DIR BER_PLOT OUT_DIR"
@@ -70,7 +71,31 @@ gnuplot $work response [string cat $terminal \
     "set output '[file join $out_dir plot_response.png]'\n" \
     "set logscale x\nset grid\nset xrange \[10:1e6\]\n" \
     "set xlabel 'frequency (Hz)'\nset ylabel 'EMF to out2 (dB)'\n" \
-    "set title 'EMF to out2 through the coil, extracted stage1'\n" \
+    "set title 'EMF to out2 through the coil, drawn blocks extracted'\n" \
+    [footer "the ac bench of the CI run"] \
+    "plot [join $curves {, }]\n"]
+
+# SUPPLY REJECTION
+# VDD to out2 referred to the EMF at each point of the supply sweep, with the
+# EMF's gain read from the wide sweep of the same run, as the ac bench's post
+# script reads it at 4 and 20 kHz.
+set curves {}
+foreach corner {tt ss_hot ff_cold} {
+    set emf [waveform::read [file join $spec_dir ac $corner ac.dat]]
+    set supply [waveform::read [file join $spec_dir ac $corner psr.dat]]
+    set points {}
+    foreach f [waveform::column $supply frequency] {
+        if {$f >= 100 && $f <= 1e6} {
+            lappend points [list $f [ac_edges::rejection $emf $supply $f]]
+        }
+    }
+    lappend curves [curve $work psr_$corner $points $corner]
+}
+gnuplot $work psr [string cat $terminal \
+    "set output '[file join $out_dir plot_psr.png]'\n" \
+    "set logscale x\nset grid\nset xrange \[100:1e6\]\n" \
+    "set xlabel 'frequency (Hz)'\nset ylabel 'supply rejection at the EMF (dB)'\n" \
+    "set title 'Gain from the EMF over gain from VDD, both to out2, drawn blocks'\n" \
     [footer "the ac bench of the CI run"] \
     "plot [join $curves {, }]\n"]
 
@@ -88,7 +113,7 @@ gnuplot $work noise [string cat $terminal \
     "set output '[file join $out_dir plot_noise.png]'\n" \
     "set logscale xy\nset grid\nset xrange \[10:1e6\]\n" \
     "set xlabel 'frequency (Hz)'\nset ylabel 'noise at the EMF (nV/rtHz)'\n" \
-    "set title 'Input-referred noise at the EMF (.noise), extracted stage1'\n" \
+    "set title 'Input-referred noise at the EMF (.noise), drawn blocks extracted'\n" \
     [footer "the noise bench of the CI run"] \
     "plot [join $curves {, }]\n"]
 
@@ -109,7 +134,7 @@ set data [file join $work frame_tt.txt]
 write_file $data $text
 gnuplot $work frame [string cat "set terminal pngcairo size 760,620 font \",10\" noenhanced\n" \
     "set output '[file join $out_dir plot_frame.png]'\n" \
-    "set multiplot layout 3,1 title 'One 20 uV frame at 4 kbit/s, tt, extracted stage1'\n" \
+    "set multiplot layout 3,1 title 'One 20 uV frame at 4 kbit/s, tt, drawn blocks extracted'\n" \
     "set grid\nset lmargin 10\nunset xlabel\n" \
     "set ylabel 'EMF (uV)'\nset yrange \[-30:30\]\nplot '$data' using 1:2 with lines notitle\n" \
     "set autoscale y\n" \

@@ -98,42 +98,57 @@ ff_hot at 4 kbit/s, and between 16 and 20 uV at ff_hot at 2 kbit/s, with no
 frame error at 20 uV. The TILVOX datasheet has the
 table, the plots and the trim procedure.
 
-## Stage1 layout
+## Layout
 
-Stage1 is drawn by layout/tilvox_stage1.tcl (`make layout`) and measures
-369 x 134 um, 49,539 um2 as signoff reports it. signoff/tilvox_stage1.toml
-ends SIGNOFF PASS in the CI run above: DRC in Magic and KLayout, LVS, the
-extraction (3,148 fF of wiring), pm_amp1 on the extracted stage1 at five
-corners, and the planted layout fault caught by LVS. The placement is
-described in the TILVOX stage1 layout note, with a picture made from the
-built GDS.
+The analog macro tilvox_analog is drawn in Magic from the kit's device
+generators, one Tcl script a block (layout/tilvox_stage1.tcl,
+tilvox_stage2.tcl, tilvox_servo.tcl, tilvox_slicer.tcl, tilvox_bias.tcl) and
+a short top script (layout/tilvox_analog.tcl) that places the five blocks in
+two rows, wires them on metal3 and metal4, draws the VSS and VDD rings and
+the straps, puts every port on the boundary as a labelled pin and writes the
+LEF (build/lef/tilvox_analog.lef). It measures 1122.9 x 489.6 um. The TILVOX
+datasheet (section Layout and pin placement) has the pin table, the block
+sizes and a picture made from the built GDS. The trim logic is placed and
+routed apart by the OpenROAD flow (`make flow`).
+
+The chain benches simulate each drawn block's extraction: Magic's flat
+extraction with every capacitance (layout/extract.tcl), with the parallel
+fingers of each transistor merged into one device by
+scripts/merge_fingers.tcl (`make pex`). signoff's pex check compares that
+netlist with the schematic and with its own extraction's capacitance. The
+merge gives the same figures in a third of the simulation time (TILVOX
+design notes, section Simulation time).
 
 ## Commands
 
 - `make` builds everything from source (xschem netlists, the compiled trim
-  logic, the stage1 layout, the generated sources checked against their
+  logic, the layouts and their extractions, the generated sources checked against their
   generators), runs the frame bench at tt and prints the half-bits it sent
   and decoded.
 - `make test` is the CI check: the build, the tests of the measurement
   scripts, then `signoff run` whole on each configuration in signoff/, side
   by side, and the pending list. It fails on SIGNOFF FAIL or SIGNOFF ERROR.
-- `make layout` draws stage1 into build/layout; `make picture` redraws
-  doc/stage1_layout.png from it (needs KLayout's Python module, as
-  `PYTHON_EXE`).
+- `make layout` draws every block and the macro into build/layout (and the
+  macro's LEF into build/lef); `make pex` extracts the five blocks for the
+  chain benches into build/pex; `make picture` redraws
+  doc/stage1_layout.png and doc/analog_layout.png from the GDS (needs
+  KLayout's Python module, as `PYTHON_EXE`).
 - `make crossings` runs the block benches and the chain's ac and loop
   benches at the crossings of the TILVOX crossing runs note, outside CI.
 - `make logic-bench`, `make reset-bench` and `make flow` run the trim
   logic's testbench, its reset test and its OpenROAD flow (into
   build/logic, build/reset and build/flow) as the CI does.
 - `make ber` sweeps frame and bit errors against EMF amplitude on the
-  Verilog-A model, outside CI (TILVOX datasheet, section Sensitivity).
+  Verilog-A model, outside CI (TILVOX datasheet, section Sensitivity),
+  two runs at a time unless `BER_JOBS` says how many.
 - `make plots` draws the datasheet's plots into doc/ from the run folders
   of the last `make test` and the table of `make ber`, with gnuplot, which
   it installs if absent.
 
 Tools: xschem 3.4, ngspice 45 with XSPICE, d_cosim and OSDI, OpenVAF for
-the model, Icarus Verilog 13, Magic 8.3, netgen and KLayout (used by signoff
-for the drawn first stage), Yosys and OpenROAD with OpenROAD-flow-scripts
+the model, Icarus Verilog 13, Magic 8.3 (the layouts and the extraction
+for the chain benches), netgen and KLayout (used by signoff for the drawn
+blocks), Yosys and OpenROAD with OpenROAD-flow-scripts
 under `FLOW_HOME` for the trim logic's flow, Tcl 8.6 with tcltest and
 tcllib, GNU make, gnuplot for the plots only, the sky130A PDK under
 `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a
@@ -148,7 +163,8 @@ SIGNOFF PASS, with an empty pending list.
 |---|---|---|---|
 | VDD, VSS | supply | 1.71 to 1.89 V | one supply for analog and logic |
 | INP | in | VREF +- 50 uV | coil hot end |
-| VREF | in | VDD/2 | reference and coil cold end |
+| VREFS | in | VDD/2 | input reference: Rg1 and the damping resistor; the coil's cold end, joined to VREF there and nowhere else |
+| VREF | in | VDD/2 | reference of stage2, the servo and the slicer |
 | IBIAS | in | 1 uA sunk | bias reference, into an NMOS diode |
 | CLK | in | 10 kHz | trim and acquisition clock; may stop once TRIM_DONE is high |
 | RST_N | in | CMOS | low: logic reset, code 32, servo held |
@@ -189,13 +205,16 @@ values. The EMF steps between -A and +A with 10 us edges.
 | bench | what it runs |
 |---|---|
 | frame | power-up, search with zero EMF, acquisition window, CLK stopped, then 20 uV at 4 and 2 kbit/s and 50 uV at 4 and 2 kbit/s; each half-bit of DOUT sampled at its centre after the chain delay measured on that frame's preamble |
-| ac | EMF to out2 with the servo in normal mode, code found by a DC search; a fine sweep around the coil's resonance |
+| ac | EMF to out2 with the servo in normal mode, code found by a DC search; a fine sweep around the coil's resonance; again with 2 fF from out2 to INP, with 2 Ohm in series with the macro's VREF return, and from VDD for the supply rejection |
 | noise | `.noise` referred to the EMF: spot at 4 kHz and 500 Hz to 20 kHz |
 | loop | loop gain of each amplifier in place by Tian's method, amp1's probe between stage1's OUT1 and FB1 |
 | servo | power-up, RST_N released at 0.5 ms with code 32 and the acquisition window, then a 10 uV EMF step with a 100 us edge |
 | startup | 3 mV of planted offset searched at a first power-up, the code stored by the bench, a power cycle, RST_N released and the code loaded |
 | trim | per mismatch sample on operating points, servo held: the offset at code 32, the search, the residual at 27 C and 1.80 V, then the same code at -40 and 85 C at both supply limits |
 | stage1_loop | amp1's loop gain in the extracted stage1, loaded by stage2 (signoff/tilvox_stage1.toml) |
+| stage2_loop | amp2's loop gain in the extracted stage2, loaded by the slicer's and the servo's inputs (signoff/tilvox_stage2.toml) |
+| ac, on the macro | the ac bench on the flat extraction of the whole macro, with its top-level wiring (signoff/tilvox_analog.toml) |
+| coupling | command, no corners: coupling capacitances from out2, DOUT, FAST, HOLD and the code lines to INP and sum1 in the macro's extraction, against 1 fF (signoff/tilvox_analog.toml) |
 | model | command: block runs at the corner (each stage's AC, the servo's gm1, gm2 and capacitor, amp1's noise, the slicer), the Verilog-A chain set from them, and the transistor chain's gain at 4 kHz for comparison |
 | logic | command, no corners: self-checking SystemVerilog testbench of tilvox_trim in Icarus, around a behavioural chain and slicer with a 60 us settling delay |
 | reset | command, no corners: every input unknown, RST_N low, any unknown output counted |
