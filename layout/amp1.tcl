@@ -148,20 +148,6 @@ proc amp1::pin {channel net x layer y} {
     lappend pins [list $channel $net [snap $x] $layer [snap $y]]
 }
 
-proc amp1::shift {name dy} {
-    set units [expr {round($dy * 200.0)}]
-    if {$units == 0} {
-        return
-    }
-    select cell $name
-    if {$units > 0} {
-        move n ${units}i
-    } else {
-        move s [expr {-$units}]i
-    }
-    select clear
-}
-
 # Tap ring on its centreline, with a full locali and metal1 ring. Contacts stop
 # short of the corners so that the cut arrays of two sides never meet.
 proc amp1::ring {kind x1 y1 x2 y2} {
@@ -199,59 +185,6 @@ proc amp1::ring {kind x1 y1 x2 y2} {
 
 # DEVICES
 
-# One MOS from the kit's generator. Returns its geometry in um: origin, diffusion,
-# gate pads, contact columns and, with a guard ring, the ring's centreline.
-# pads is "up" or "down"; y is the lower edge, or the upper edge with anchor top.
-proc amp1::mos {name type w l nf x y {pads up} {guard 1} {anchor bottom}} {
-    set topc [expr {$pads eq "up" ? 1 : 0}]
-    set bbox [draw::device $type $name $x $y w $w l $l nf $nf guard $guard \
-        topc $topc botc [expr {1 - $topc}] full_metal 1]
-    if {$anchor eq "top"} {
-        set dy [expr {$y - [lindex $bbox 3]}]
-        shift $name $dy
-        lset bbox 1 [expr {[lindex $bbox 1] + $dy}]
-        lset bbox 3 [expr {[lindex $bbox 3] + $dy}]
-    }
-    lassign $bbox x1 y1 x2 y2
-    set pmos [string match pfet* $type]
-    set ox [expr {($x1 + $x2) / 2.0}]
-    set oy [expr {($y1 + $y2) / 2.0}]
-    # Without a ring the well of a PMOS is not centred on the cell origin.
-    if {$pmos && !$guard} {
-        set oy [expr {$oy + ($topc ? 0.085 : -0.085)}]
-    }
-    set offset [expr {$pmos ? 0.18 : 0.155}]
-    set pad_gap [expr {$pmos ? 0.205 : 0.16}]
-    if {$topc} {
-        set d1 [expr {$oy - $w / 2.0 - $offset}]
-        set d2 [expr {$d1 + $w}]
-        set p1 [expr {$d2 + $pad_gap}]
-        set p2 [expr {$p1 + 0.23}]
-    } else {
-        set d2 [expr {$oy + $w / 2.0 + $offset}]
-        set d1 [expr {$d2 - $w}]
-        set p2 [expr {$d1 - $pad_gap}]
-        set p1 [expr {$p2 - 0.23}]
-    }
-    set pitch [expr {$l + 0.29}]
-    set cols {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend cols [expr {$ox + ($i - $nf / 2.0) * $pitch}]
-    }
-    set padx {}
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend padx [list [expr {[lindex $cols $i] + 0.165}] [expr {[lindex $cols [expr {$i + 1}]] - 0.165}]]
-    }
-    set geometry [dict create name $name ox $ox oy $oy nf $nf w $w l $l \
-        d1 $d1 d2 $d2 p1 $p1 p2 $p2 cols $cols padx $padx bbox $bbox]
-    # the generator's ring centreline is 0.265 um inside its bounding box
-    if {$guard} {
-        dict set geometry ring [list [expr {$x1 + 0.265}] [expr {$y1 + 0.265}] \
-            [expr {$x2 - 0.265}] [expr {$y2 - 0.265}]]
-    }
-    return $geometry
-}
-
 # Width of a device with its guard ring, as the generator draws it.
 proc amp1::guarded_width {l nf} {
     return [expr {$nf * ($l + 0.29) + 1.67}]
@@ -267,10 +200,10 @@ proc amp1::row_device {row name type w l nf x gate near far {body rail}} {
     set channel [dict get $frame $row channel]
     set rail_edge [dict get $frame $row rail_edge]
     if {$row eq "bottom"} {
-        set dev [mos $name $type $w $l $nf $x [dict get $frame bottom device_y] up 1 bottom]
+        set dev [draw::mos $name $type $w $l $nf $x [dict get $frame bottom device_y] up 1 bottom]
         set inward 1
     } else {
-        set dev [mos $name $type $w $l $nf $x [dict get $frame top device_y] down 1 top]
+        set dev [draw::mos $name $type $w $l $nf $x [dict get $frame top device_y] down 1 top]
         set inward -1
     }
     set ox [dict get $dev ox]
@@ -420,7 +353,7 @@ proc amp1::pair {kind x y} {
         set top $base
         foreach letter [list D {*}$order D] index {0 1 2 3 4 5} {
             set fingers [expr {$letter eq "D" ? 1 : $nf}]
-            set dev [mos ${prefix}${r}${index} $type 10 $l $fingers $cursor $base $pads 0]
+            set dev [draw::mos ${prefix}${r}${index} $type 10 $l $fingers $cursor $base $pads 0]
             dict set dev letter $letter
             lappend row $dev
             set cursor [expr {[lindex [dict get $dev bbox] 2] + $gap}]
@@ -545,7 +478,7 @@ proc amp1::resistors {name l units x y {anchor bottom}} {
     set bbox [draw::device res_high_po_1p41 $name $x $y w 1.41 l $l nx $units]
     if {$anchor eq "top"} {
         set dy [expr {$y - [lindex $bbox 3]}]
-        shift $name $dy
+        draw::shift $name 0 $dy
         lset bbox 1 [expr {[lindex $bbox 1] + $dy}]
         lset bbox 3 [expr {[lindex $bbox 3] + $dy}]
     }
@@ -589,39 +522,9 @@ proc amp1::route {channel y1 capacity} {
     variable pins
     variable tracks
     variable track_pitch
-    set nets [dict create]
-    foreach p $pins {
-        lassign $p ch net x layer y
-        if {$ch eq $channel} {
-            dict lappend nets $net [list $x $layer $y]
-        }
-    }
-    set spans {}
-    dict for {net list} $nets {
-        set xs {}
-        foreach p $list {
-            lappend xs [lindex $p 0]
-        }
-        if {[llength $list] < 2} {
-            error "amp1: $net has a single pin in $channel"
-        }
-        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net lo hi
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] > $lo - 0.8} {
-            incr t
-        }
-        if {$t == [llength $ends]} {
-            lappend ends $hi
-        } else {
-            lset ends $t $hi
-        }
-        if {$t >= $capacity} {
-            error "amp1: $channel needs more than $capacity tracks"
-        }
+    lassign [draw::channel_tracks amp1 $channel $pins $capacity] nets assigned used
+    foreach entry $assigned {
+        lassign $entry net lo hi t
         set ty [snap [expr {$y1 + 1.0 + $t * $track_pitch}]]
         lappend tracks [list $channel $net $ty]
         hwire metal2 [expr {$lo - 0.25}] [expr {$hi + 0.25}] $ty 0.4
@@ -644,7 +547,7 @@ proc amp1::route {channel y1 capacity} {
             }
         }
     }
-    return [llength $ends]
+    return $used
 }
 
 # BLOCK

@@ -167,3 +167,144 @@ proc draw::terminal_box {parent cell name} {
     list [expr {$x + $a}] [expr {$y + $y1 / 200.0 - $bottom}] \
         [expr {$x + $b}] [expr {$y + $y2 / 200.0 - $bottom}]
 }
+
+# Moves a placed subcell by dx, dy um, on the 5 nm grid.
+proc draw::shift {name dx dy} {
+    set ix [expr {round($dx * 200.0)}]
+    set iy [expr {round($dy * 200.0)}]
+    if {$ix == 0 && $iy == 0} {
+        return
+    }
+    select cell $name
+    if {$ix > 0} {move e ${ix}i} elseif {$ix < 0} {move w [expr {-$ix}]i}
+    if {$iy > 0} {move n ${iy}i} elseif {$iy < 0} {move s [expr {-$iy}]i}
+    select clear
+}
+
+# One MOS from the kit's generator. Returns its geometry in um: origin, diffusion,
+# gate pads, contact columns and, with a guard ring, the ring's centreline.
+# pads is "up" or "down"; y is the lower edge, or the upper edge with anchor top.
+proc draw::mos {name type w l nf x y {pads up} {guard 1} {anchor bottom} {wide_pads 0}} {
+    set topc [expr {$pads eq "up" ? 1 : 0}]
+    set bbox [draw::device $type $name $x $y w $w l $l nf $nf guard $guard \
+        topc $topc botc [expr {1 - $topc}] full_metal 1]
+    if {$anchor eq "top"} {
+        set dy [expr {$y - [lindex $bbox 3]}]
+        shift $name 0 $dy
+        lset bbox 1 [expr {[lindex $bbox 1] + $dy}]
+        lset bbox 3 [expr {[lindex $bbox 3] + $dy}]
+    }
+    lassign $bbox x1 y1 x2 y2
+    set pmos [string match pfet* $type]
+    set ox [expr {($x1 + $x2) / 2.0}]
+    set oy [expr {($y1 + $y2) / 2.0}]
+    # Without a ring the well of a PMOS is not centred on the cell origin.
+    if {$pmos && !$guard} {
+        set oy [expr {$oy + ($topc ? 0.085 : -0.085)}]
+    }
+    set offset [expr {$pmos ? 0.18 : 0.155}]
+    set pad_gap [expr {$pmos ? 0.205 : 0.16}]
+    if {$topc} {
+        set d1 [expr {$oy - $w / 2.0 - $offset}]
+        set d2 [expr {$d1 + $w}]
+        set p1 [expr {$d2 + $pad_gap}]
+        set p2 [expr {$p1 + 0.23}]
+    } else {
+        set d2 [expr {$oy + $w / 2.0 + $offset}]
+        set d1 [expr {$d2 - $w}]
+        set p2 [expr {$d1 - $pad_gap}]
+        set p1 [expr {$p2 - 0.23}]
+    }
+    set pitch [expr {$l + 0.29}]
+    set cols {}
+    for {set i 0} {$i <= $nf} {incr i} {
+        lappend cols [expr {$ox + ($i - $nf / 2.0) * $pitch}]
+    }
+    # With wide_pads, short gates get a pad as wide as the generator's poly
+    # contact.
+    set half_pad [expr {$wide_pads ? max(0.0, (0.37 - $l) / 2.0) : 0.0}]
+    set padx {}
+    for {set i 0} {$i < $nf} {incr i} {
+        lappend padx [list [expr {[lindex $cols $i] + 0.165 - $half_pad}] \
+            [expr {[lindex $cols [expr {$i + 1}]] - 0.165 + $half_pad}]]
+    }
+    set geometry [dict create name $name ox $ox oy $oy nf $nf w $w l $l \
+        d1 $d1 d2 $d2 p1 $p1 p2 $p2 cols $cols padx $padx bbox $bbox]
+    # the generator's ring centreline is 0.265 um inside its bounding box
+    if {$guard} {
+        dict set geometry ring [list [expr {$x1 + 0.265}] [expr {$y1 + 0.265}] \
+            [expr {$x2 - 0.265}] [expr {$y2 - 0.265}]]
+    }
+    return $geometry
+}
+
+# A substrate ring of p+ diffusion with local interconnect and metal1 on the
+# centreline box x1 y1 x2 y2, contacted along each side away from the corners.
+proc draw::ring {x1 y1 x2 y2} {
+    set h 0.085
+    set sides [list \
+        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]] \
+        [list [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]] \
+        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]] \
+        [list [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]]]
+    set inner [list \
+        [list [expr {$x1 + 0.4}] [expr {$y1 - $h}] [expr {$x2 - 0.4}] [expr {$y1 + $h}]] \
+        [list [expr {$x1 + 0.4}] [expr {$y2 - $h}] [expr {$x2 - 0.4}] [expr {$y2 + $h}]] \
+        [list [expr {$x1 - $h}] [expr {$y1 + 0.4}] [expr {$x1 + $h}] [expr {$y2 - 0.4}]] \
+        [list [expr {$x2 - $h}] [expr {$y1 + 0.4}] [expr {$x2 + $h}] [expr {$y2 - 0.4}]]]
+    foreach side $sides {
+        rect psd {*}$side
+        rect li {*}$side
+        lassign $side a b c d
+        rect metal1 [expr {$a - 0.06}] [expr {$b - 0.06}] [expr {$c + 0.06}] [expr {$d + 0.06}]
+    }
+    foreach side $inner {
+        rect psc {*}$side
+        rect mcon {*}$side
+    }
+}
+
+# Tracks of one routing channel. pins holds {channel net x layer y} entries;
+# each net of the channel spans its pins, and spans are given tracks in
+# left-edge order, 0.8 um apart at their ends. Returns the channel's nets (a
+# dict of their pins as {x layer y}), a list of {net lo hi track} and the
+# number of tracks used.
+proc draw::channel_tracks {owner channel pins capacity} {
+    set nets [dict create]
+    foreach p $pins {
+        lassign $p ch net x layer y
+        if {$ch eq $channel} {
+            dict lappend nets $net [list $x $layer $y]
+        }
+    }
+    set spans {}
+    dict for {net list} $nets {
+        set xs {}
+        foreach p $list {
+            lappend xs [lindex $p 0]
+        }
+        if {[llength $list] < 2} {
+            error "$owner: $net has a single pin in $channel"
+        }
+        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
+    }
+    set ends {}
+    set assigned {}
+    foreach span [lsort -real -index 1 $spans] {
+        lassign $span net lo hi
+        set t 0
+        while {$t < [llength $ends] && [lindex $ends $t] > $lo - 0.8} {
+            incr t
+        }
+        if {$t == [llength $ends]} {
+            lappend ends $hi
+        } else {
+            lset ends $t $hi
+        }
+        if {$t >= $capacity} {
+            error "$owner: $channel needs more than $capacity tracks"
+        }
+        lappend assigned [list $net $lo $hi $t]
+    }
+    return [list $nets $assigned [llength $ends]]
+}

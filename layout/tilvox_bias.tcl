@@ -31,42 +31,6 @@ namespace eval bias {
 
 # PRIMITIVES
 
-proc bias::shift {name dx dy} {
-    select cell $name
-    set ix [expr {round($dx * 200.0)}]
-    set iy [expr {round($dy * 200.0)}]
-    if {$ix > 0} {move e ${ix}i} elseif {$ix < 0} {move w [expr {-$ix}]i}
-    if {$iy > 0} {move n ${iy}i} elseif {$iy < 0} {move s [expr {-$iy}]i}
-    select clear
-}
-
-# Tap ring on its centreline, with full local interconnect and metal1.
-# Contacts stop short of the corners so that the cut arrays of two sides
-# never meet.
-proc bias::ring {x1 y1 x2 y2} {
-    set h 0.085
-    set sides [list \
-        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]] \
-        [list [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]] \
-        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]] \
-        [list [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]]]
-    set inner [list \
-        [list [expr {$x1 + 0.4}] [expr {$y1 - $h}] [expr {$x2 - 0.4}] [expr {$y1 + $h}]] \
-        [list [expr {$x1 + 0.4}] [expr {$y2 - $h}] [expr {$x2 - 0.4}] [expr {$y2 + $h}]] \
-        [list [expr {$x1 - $h}] [expr {$y1 + 0.4}] [expr {$x1 + $h}] [expr {$y2 - 0.4}]] \
-        [list [expr {$x2 - $h}] [expr {$y1 + 0.4}] [expr {$x2 + $h}] [expr {$y2 - 0.4}]]]
-    foreach side $sides {
-        rect psd {*}$side
-        rect li {*}$side
-        lassign $side a b c d
-        rect metal1 [expr {$a - 0.06}] [expr {$b - 0.06}] [expr {$c + 0.06}] [expr {$d + 0.06}]
-    }
-    foreach side $inner {
-        rect psc {*}$side
-        rect mcon {*}$side
-    }
-}
-
 # One mirror finger (nfet_01v8, nf 1, no guard ring) centred on cx, with the
 # lower edge of its diffusion at y. Returns its columns (source, drain), its
 # diffusion edges and its gate pad.
@@ -81,7 +45,7 @@ proc bias::finger {name cx y pads} {
     if {abs(($y2 - $y1) - ($finger_w + 0.57)) > 0.003} {
         error "bias: $name is [expr {$y2 - $y1}] um high"
     }
-    shift $name [expr {$cx - ($x1 + $x2) / 2.0}] [expr {$y - $below - $y1}]
+    draw::shift $name [expr {$cx - ($x1 + $x2) / 2.0}] [expr {$y - $below - $y1}]
     set half [expr {($finger_l + 0.29) / 2.0}]
     set d1 $y
     set d2 [expr {$y + $finger_w}]
@@ -313,7 +277,7 @@ proc bias::draw {} {
     via metal3 metal4 $x_plate $y_ibias
 
     # RINGS AND SUPPLIES
-    ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    draw::ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
     array set ux [dict get $array ux]
     foreach i {3 50} {
         vwire metal1 $ux($i) [expr {$ry2 - 0.38}] $ring_y1 0.3

@@ -21,74 +21,17 @@ namespace eval servo {
 
 # DRAWING HELPERS
 
+# One MOS with its guard ring and wide pads on short gates, from draw::mos.
+proc servo::mos {name type w l nf x y {pads up} {anchor bottom}} {
+    return [draw::mos $name $type $w $l $nf $x $y $pads 1 $anchor 1]
+}
+
 proc servo::pin {channel net x layer y} {
     variable pins
     lappend pins [list $channel $net [snap $x] $layer [snap $y]]
 }
 
-proc servo::shift {name dy} {
-    set units [expr {round($dy * 200.0)}]
-    if {$units == 0} {
-        return
-    }
-    select cell $name
-    if {$units > 0} {
-        move n ${units}i
-    } else {
-        move s [expr {-$units}]i
-    }
-    select clear
-}
-
 # DEVICES
-
-# One MOS from the kit's generator, with its geometry in um: origin,
-# diffusion, gate pads, contact columns and the ring's centreline. pads is "up"
-# or "down", and y is the lower edge, or the upper edge with anchor top.
-proc servo::mos {name type w l nf x y {pads up} {anchor bottom}} {
-    set topc [expr {$pads eq "up" ? 1 : 0}]
-    set bbox [draw::device $type $name $x $y w $w l $l nf $nf guard 1 \
-        topc $topc botc [expr {1 - $topc}] full_metal 1]
-    if {$anchor eq "top"} {
-        set dy [expr {$y - [lindex $bbox 3]}]
-        shift $name $dy
-        lset bbox 1 [expr {[lindex $bbox 1] + $dy}]
-        lset bbox 3 [expr {[lindex $bbox 3] + $dy}]
-    }
-    lassign $bbox x1 y1 x2 y2
-    set pmos [string match pfet* $type]
-    set ox [expr {($x1 + $x2) / 2.0}]
-    set oy [expr {($y1 + $y2) / 2.0}]
-    set offset [expr {$pmos ? 0.18 : 0.155}]
-    set pad_gap [expr {$pmos ? 0.205 : 0.16}]
-    if {$topc} {
-        set d1 [expr {$oy - $w / 2.0 - $offset}]
-        set d2 [expr {$d1 + $w}]
-        set p1 [expr {$d2 + $pad_gap}]
-        set p2 [expr {$p1 + 0.23}]
-    } else {
-        set d2 [expr {$oy + $w / 2.0 + $offset}]
-        set d1 [expr {$d2 - $w}]
-        set p2 [expr {$d1 - $pad_gap}]
-        set p1 [expr {$p2 - 0.23}]
-    }
-    set pitch [expr {$l + 0.29}]
-    set cols {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend cols [expr {$ox + ($i - $nf / 2.0) * $pitch}]
-    }
-    # Short gates get a pad as wide as the generator's poly contact.
-    set padx {}
-    set half_pad [expr {max(0.0, (0.37 - $l) / 2.0)}]
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend padx [list [expr {[lindex $cols $i] + 0.165 - $half_pad}] \
-            [expr {[lindex $cols [expr {$i + 1}]] - 0.165 + $half_pad}]]
-    }
-    return [dict create name $name ox $ox oy $oy nf $nf w $w l $l \
-        d1 $d1 d2 $d2 p1 $p1 p2 $p2 cols $cols padx $padx bbox $bbox \
-        ring [list [expr {$x1 + 0.265}] [expr {$y1 + 0.265}] \
-            [expr {$x2 - 0.265}] [expr {$y2 - 0.265}]]]
-}
 
 # A device of a row. Its gate pads face the row's channel, and the far
 # columns run away from it, to the rail or to a bar beyond the ring. near and far name
@@ -320,39 +263,9 @@ proc servo::route {channel y1 capacity} {
     variable pins
     variable tracks
     variable track_pitch
-    set nets [dict create]
-    foreach p $pins {
-        lassign $p ch net x layer y
-        if {$ch eq $channel} {
-            dict lappend nets $net [list $x $layer $y]
-        }
-    }
-    set spans {}
-    dict for {net list} $nets {
-        set xs {}
-        foreach p $list {
-            lappend xs [lindex $p 0]
-        }
-        if {[llength $list] < 2} {
-            error "servo: $net has a single pin in $channel"
-        }
-        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net lo hi
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] > $lo - 0.8} {
-            incr t
-        }
-        if {$t == [llength $ends]} {
-            lappend ends $hi
-        } else {
-            lset ends $t $hi
-        }
-        if {$t >= $capacity} {
-            error "servo: $channel needs more than $capacity tracks"
-        }
+    lassign [draw::channel_tracks servo $channel $pins $capacity] nets assigned used
+    foreach entry $assigned {
+        lassign $entry net lo hi t
         set ty [snap [expr {$y1 + 1.0 + $t * $track_pitch}]]
         lappend tracks [list $channel $net $ty $lo $hi]
         hwire metal2 [expr {$lo - 0.25}] [expr {$hi + 0.25}] $ty 0.4
@@ -375,7 +288,7 @@ proc servo::route {channel y1 capacity} {
             }
         }
     }
-    return [llength $ends]
+    return $used
 }
 
 # Net names of a channel.

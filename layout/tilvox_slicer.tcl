@@ -24,101 +24,7 @@ proc slicer::pin {channel net x layer y} {
     lappend pins [list $channel $net [snap $x] $layer [snap $y]]
 }
 
-proc slicer::shift {name dy} {
-    set units [expr {round($dy * 200.0)}]
-    if {$units == 0} {
-        return
-    }
-    select cell $name
-    if {$units > 0} {
-        move n ${units}i
-    } else {
-        move s [expr {-$units}]i
-    }
-    select clear
-}
-
-# Tap ring on its centreline, with full local interconnect and metal1.
-# Contacts stop short of the corners so that the cut arrays of two sides
-# never meet.
-proc slicer::ring {x1 y1 x2 y2} {
-    set h 0.085
-    set sides [list \
-        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]] \
-        [list [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]] \
-        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]] \
-        [list [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]]]
-    set inner [list \
-        [list [expr {$x1 + 0.4}] [expr {$y1 - $h}] [expr {$x2 - 0.4}] [expr {$y1 + $h}]] \
-        [list [expr {$x1 + 0.4}] [expr {$y2 - $h}] [expr {$x2 - 0.4}] [expr {$y2 + $h}]] \
-        [list [expr {$x1 - $h}] [expr {$y1 + 0.4}] [expr {$x1 + $h}] [expr {$y2 - 0.4}]] \
-        [list [expr {$x2 - $h}] [expr {$y1 + 0.4}] [expr {$x2 + $h}] [expr {$y2 - 0.4}]]]
-    foreach side $sides {
-        rect psd {*}$side
-        rect li {*}$side
-        lassign $side a b c d
-        rect metal1 [expr {$a - 0.06}] [expr {$b - 0.06}] [expr {$c + 0.06}] [expr {$d + 0.06}]
-    }
-    foreach side $inner {
-        rect psc {*}$side
-        rect mcon {*}$side
-    }
-}
-
 # DEVICES
-
-# One MOS from the kit's generator. Returns its geometry in um: origin,
-# diffusion, gate pads, contact columns and, with a guard ring, the ring's
-# centreline. y is the lower edge, or the upper edge with anchor top.
-proc slicer::mos {name type w l nf x y {pads up} {guard 1} {anchor bottom}} {
-    set topc [expr {$pads eq "up" ? 1 : 0}]
-    set bbox [draw::device $type $name $x $y w $w l $l nf $nf guard $guard \
-        topc $topc botc [expr {1 - $topc}] full_metal 1]
-    if {$anchor eq "top"} {
-        set dy [expr {$y - [lindex $bbox 3]}]
-        shift $name $dy
-        lset bbox 1 [expr {[lindex $bbox 1] + $dy}]
-        lset bbox 3 [expr {[lindex $bbox 3] + $dy}]
-    }
-    lassign $bbox x1 y1 x2 y2
-    set pmos [string match pfet* $type]
-    set ox [expr {($x1 + $x2) / 2.0}]
-    set oy [expr {($y1 + $y2) / 2.0}]
-    # Without a ring the well of a PMOS is not centred on the cell origin.
-    if {$pmos && !$guard} {
-        set oy [expr {$oy + ($topc ? 0.085 : -0.085)}]
-    }
-    set offset [expr {$pmos ? 0.18 : 0.155}]
-    set pad_gap [expr {$pmos ? 0.205 : 0.16}]
-    if {$topc} {
-        set d1 [expr {$oy - $w / 2.0 - $offset}]
-        set d2 [expr {$d1 + $w}]
-        set p1 [expr {$d2 + $pad_gap}]
-        set p2 [expr {$p1 + 0.23}]
-    } else {
-        set d2 [expr {$oy + $w / 2.0 + $offset}]
-        set d1 [expr {$d2 - $w}]
-        set p2 [expr {$d1 - $pad_gap}]
-        set p1 [expr {$p2 - 0.23}]
-    }
-    set pitch [expr {$l + 0.29}]
-    set cols {}
-    for {set i 0} {$i <= $nf} {incr i} {
-        lappend cols [expr {$ox + ($i - $nf / 2.0) * $pitch}]
-    }
-    set padx {}
-    for {set i 0} {$i < $nf} {incr i} {
-        lappend padx [list [expr {[lindex $cols $i] + 0.165}] [expr {[lindex $cols [expr {$i + 1}]] - 0.165}]]
-    }
-    set geometry [dict create name $name ox $ox oy $oy nf $nf w $w l $l \
-        d1 $d1 d2 $d2 p1 $p1 p2 $p2 cols $cols padx $padx bbox $bbox]
-    # the generator's ring centreline is 0.265 um inside its bounding box
-    if {$guard} {
-        dict set geometry ring [list [expr {$x1 + 0.265}] [expr {$y1 + 0.265}] \
-            [expr {$x2 - 0.265}] [expr {$y2 - 0.265}]]
-    }
-    return $geometry
-}
 
 # A device of the upper (PMOS, VDD) or lower (NMOS, VSS) row. Its gate pads
 # face the routing channel and its even columns run to the rail; near names
@@ -129,10 +35,10 @@ proc slicer::row_device {row name type w l nf x gate near} {
     set channel [dict get $frame $row channel]
     set rail_edge [dict get $frame $row rail_edge]
     if {$row eq "bottom"} {
-        set dev [mos $name $type $w $l $nf $x [dict get $frame bottom device_y] up 1 bottom]
+        set dev [draw::mos $name $type $w $l $nf $x [dict get $frame bottom device_y] up 1 bottom]
         set inward 1
     } else {
-        set dev [mos $name $type $w $l $nf $x [dict get $frame top device_y] down 1 top]
+        set dev [draw::mos $name $type $w $l $nf $x [dict get $frame top device_y] down 1 top]
         set inward -1
     }
     set ox [dict get $dev ox]
@@ -203,7 +109,7 @@ proc slicer::row_device {row name type w l nf x gate near} {
 # up to the VDD rail.
 proc slicer::middle_device {name type w l nf x top rail_y gate near} {
     variable lane_offset
-    set dev [mos $name $type $w $l $nf $x $top up 1 top]
+    set dev [draw::mos $name $type $w $l $nf $x $top up 1 top]
     set ox [dict get $dev ox]
     set cols [dict get $dev cols]
     set padx [dict get $dev padx]
@@ -317,7 +223,7 @@ proc slicer::pair {x y} {
         set base [expr {$r == 0 ? $y + 3.0 : [dict get $rows 0 top] + 1.2}]
         set top $base
         foreach letter [list D {*}$order D] index {0 1 2 3 4 5} {
-            set dev [mos input${r}${index} nfet_01v8 $pair_w $pair_l 1 $cursor $base $pads 0]
+            set dev [draw::mos input${r}${index} nfet_01v8 $pair_w $pair_l 1 $cursor $base $pads 0]
             dict set dev letter $letter
             lappend row $dev
             set cursor [expr {[lindex [dict get $dev bbox] 2] + $pair_gap}]
@@ -396,7 +302,7 @@ proc slicer::pair {x y} {
     set ring_x2 [expr {$x_last + 1.2}]
     set ring_y1 [expr {[lindex $lines0 4] - 0.8}]
     set ring_y2 [expr {[lindex $lines1 4] + 0.8}]
-    ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    draw::ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
     foreach r {0 1} {
         set row [dict get $rows $r devices]
         set left [lindex $row 0]
@@ -434,39 +340,9 @@ proc slicer::pair {x y} {
 proc slicer::route {channel y1 capacity} {
     variable pins
     variable track_pitch
-    set nets [dict create]
-    foreach p $pins {
-        lassign $p ch net x layer y
-        if {$ch eq $channel} {
-            dict lappend nets $net [list $x $layer $y]
-        }
-    }
-    set spans {}
-    dict for {net list} $nets {
-        set xs {}
-        foreach p $list {
-            lappend xs [lindex $p 0]
-        }
-        if {[llength $list] < 2} {
-            error "slicer: $net has a single pin in $channel"
-        }
-        lappend spans [list $net [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]]
-    }
-    set ends {}
-    foreach span [lsort -real -index 1 $spans] {
-        lassign $span net lo hi
-        set t 0
-        while {$t < [llength $ends] && [lindex $ends $t] > $lo - 0.8} {
-            incr t
-        }
-        if {$t == [llength $ends]} {
-            lappend ends $hi
-        } else {
-            lset ends $t $hi
-        }
-        if {$t >= $capacity} {
-            error "slicer: $channel needs more than $capacity tracks"
-        }
+    lassign [draw::channel_tracks slicer $channel $pins $capacity] nets assigned used
+    foreach entry $assigned {
+        lassign $entry net lo hi t
         set ty [snap [expr {$y1 + 1.0 + $t * $track_pitch}]]
         hwire metal2 [expr {$lo - 0.25}] [expr {$hi + 0.25}] $ty 0.4
         foreach p [dict get $nets $net] {
@@ -488,7 +364,7 @@ proc slicer::route {channel y1 capacity} {
             }
         }
     }
-    return [llength $ends]
+    return $used
 }
 
 # BLOCK

@@ -30,16 +30,7 @@ proc trimdac::mos {name type cx cy args} {
     if {abs(($y2 - $y1) - ($w + $below + $above)) > 0.003} {
         error "trimdac: $name is [expr {$y2 - $y1}] um high, expected [expr {$w + $below + $above}]"
     }
-    shift $name [expr {$cx - ($x2 - $x1) / 2.0 - $x1}] [expr {$cy - $w / 2.0 - $below - $y1}]
-}
-
-proc trimdac::shift {name dx dy} {
-    select cell $name
-    set ix [expr {round($dx * 200.0)}]
-    set iy [expr {round($dy * 200.0)}]
-    if {$ix > 0} {move e ${ix}i} elseif {$ix < 0} {move w [expr {-$ix}]i}
-    if {$iy > 0} {move n ${iy}i} elseif {$iy < 0} {move s [expr {-$iy}]i}
-    select clear
+    draw::shift $name [expr {$cx - ($x2 - $x1) / 2.0 - $x1}] [expr {$cy - $w / 2.0 - $below - $y1}]
 }
 
 # Tap ring of width 0.5 on the centre line x1 y1 x2 y2, with a contact strip
@@ -470,7 +461,7 @@ proc trimdac::draw_resistors {xc yc ring_left ring_right tracks} {
     set segment 14.335    ;# 30 in series give 430.05 um
     set count 62
     lassign [draw::device res_high_po_1p41 rdeg 0 0 l $segment nx $count guard 0 full_metal 1] x1 y1 x2 y2
-    shift rdeg [expr {$xc - ($x1 + $x2) / 2.0}] [expr {$yc - ($y1 + $y2) / 2.0}]
+    draw::shift rdeg [expr {$xc - ($x1 + $x2) / 2.0}] [expr {$yc - ($y1 + $y2) / 2.0}]
 
     for {set s 0} {$s < $count} {incr s} {
         set x($s) [expr {$xc + ($s - ($count - 1) / 2.0) * 1.89}]
