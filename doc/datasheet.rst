@@ -149,15 +149,22 @@ their high values on ss and low values on ff.
 Characteristics
 ---------------
 
-The table is generated from the clean-clone CI run of commit b3b535e
-(`HOME=$(mktemp -d) bash .ci/run`, both configurations SIGNOFF PASS). Min
-and max are taken over the five corners, or over the 30 fixed-seed
-mismatch samples at tt for the rows that state samples; typ is the tt
-corner. "stage1 extracted" means the extracted layout of stage1 with the
-other blocks as schematics, "model" the Verilog-A chain, "RTL" the trim
+The table is generated from the clean-clone CI run of commit 03486b3 on 8
+cores (`HOME=$(mktemp -d) bash .ci/run`, all five configurations SIGNOFF
+PASS). Min and max are taken over the five corners, or over the 30
+fixed-seed mismatch samples at tt for the rows that state samples; typ is
+the tt corner. "drawn blocks extracted" means that every bench held the
+extractions of the five drawn blocks (stage1, stage2, the servo, the slicer
+and the bias, each from Magic with every capacitance and its parallel
+fingers merged) with the top-level wire loads of the macro's extraction,
+and the kit's buffers from the kit's SPICE netlists, which signoff reports
+as "met on the schematic"; "model" means the Verilog-A chain, "RTL" the trim
 logic in Icarus and "routed logic" the trim logic after the OpenROAD flow.
 A limit of at least 200 and at most 200 half-bits means every half-bit of
-the frames was decoded right.
+the frames was decoded right. The rows return_shift, peak_couple and
+chain_gain were also read on the whole macro's flat extraction
+(signoff/tilvox_analog.toml) in the same run: 87.887 to 88.129 dB, -0.0117
+to -0.0082 dB and 5.04 to 9.08 dB.
 
 .. include:: characteristics.rst
 
@@ -186,35 +193,35 @@ the transistors (row model_gain).
    * - stage1 gain, amp1 GBW (MHz)
      - 158.9, 8.29
      - 158.7, 6.56
-     - 158.9, 10.67
+     - 158.9, 10.68
    * - stage2 gain, amp2 GBW (MHz)
-     - 158.8, 8.33
-     - 158.6, 6.71
-     - 158.8, 10.43
+     - 158.8, 7.94
+     - 158.5, 6.33
+     - 158.8, 10.12
    * - servo gm1 (nS), C (pF), gm2 (uS)
-     - 1.03, 51.0, 0.961
-     - 0.877, 57.2, 0.835
-     - 1.31, 45.1, 1.14
+     - 1.03, 53.4, 0.961
+     - 0.882, 59.6, 0.831
+     - 1.30, 47.5, 1.15
    * - amp1 white noise (nV/rtHz), flicker at 1 Hz (nV/rtHz)
      - 15.6, 678
      - 18.2, 721
      - 12.8, 639
    * - slicer hysteresis (mV), delay (us)
-     - 40.8, 1.44
-     - 47.8, 0.88
-     - 34.4, 1.07
+     - 41.5, 1.43
+     - 47.7, 1.67
+     - 34.7, 1.15
    * - model against transistors: gain at 4 kHz (dB)
-     - 88.15 / 88.05
-     - 88.06 / 87.96
-     - 88.25 / 88.16
+     - 88.12 / 88.00
+     - 88.03 / 87.89
+     - 88.21 / 88.13
    * - model against transistors: lower edge (Hz)
-     - 147 / 143
-     - 112 / 108
-     - 211 / 205
+     - 139 / 135
+     - 106 / 102
+     - 196 / 192
 
-The figures are those of the model bench in the CI run of commit b3b535e,
-with the transistor chain's figures from the same bench and corner (stage1
-extracted).
+The figures are those of the model bench in the CI run of commit 03486b3,
+with the transistor chain's figures from the same bench and corner (drawn
+blocks extracted).
 
 Supply current
 --------------
@@ -246,8 +253,75 @@ bench with CLK stopped.
      - 1
    * - total planned
      - 69
-   * - measured at tt, stage1 extracted
-     - 58.4 (VDD and IBIAS, CI run of commit b3b535e)
+   * - measured at tt, drawn blocks extracted
+     - 58.4 (VDD and IBIAS, CI run of commit 03486b3)
+
+Supply rejection
+----------------
+
+The macro shares VDD with the secure element's logic. The ac bench drives
+VDD alone with the EMF at zero and divides the EMF's gain to out2 by the
+supply's, so the figure is the ripple at VDD that gives the same out2 as a
+given EMF (CI run of commit 03486b3, drawn blocks extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - at 4 kHz (dB)
+     - at 20 kHz (dB)
+   * - tt
+     - 72.59
+     - 58.94
+   * - ss_cold
+     - 73.18
+     - 59.53
+   * - ss_hot
+     - 70.30
+     - 56.93
+   * - ff_cold
+     - 74.79
+     - 61.14
+   * - ff_hot
+     - 72.61
+     - 58.95
+
+.. image:: plot_psr.png
+
+A ripple of amplitude r on VDD appears at out2 as an EMF of r divided by
+the rejection. Lined up against the signal, it takes that much off the
+EMF, so it costs 1 dB of sensitivity when r divided by the rejection equals
+12.2% of the EMF at the sensitivity limit (10^(1/20) - 1). Taking 20 uV,
+the specification's amplitude, at which make ber saw no frame error in
+1,000 at either swept corner and rate (section Sensitivity), that is
+2.44 uV at the EMF, or this peak ripple at VDD:
+
+.. list-table::
+   :header-rows: 1
+
+   * - corner
+     - at 4 kHz (mV)
+     - at 20 kHz (mV)
+   * - tt
+     - 10.4
+     - 2.16
+   * - ss_cold
+     - 11.1
+     - 2.31
+   * - ss_hot
+     - 8.0
+     - 1.71
+   * - ff_cold
+     - 13.4
+     - 2.78
+   * - ff_hot
+     - 10.4
+     - 2.16
+
+A ripple that does not line up with the bits costs less. Above the band the
+rejection falls with the coil's response to the EMF, to about 50 dB near
+60 kHz, and peaks at the coil's resonance, where the EMF's own gain peaks;
+a ripple there is filtered only by the decision at each half-bit's centre.
 
 Trim at wafer probe
 -------------------
@@ -284,31 +358,57 @@ Load at power-up:
 3. The servo is held for four more cycles, then runs its 64-cycle
    acquisition window. TRIM_DONE rises about 71 CLK cycles (7.1 ms) after
    TRIM_LOAD rises, and CLK may stop from then on.
-4. out2 settles within 50 mV of VREF 1.6 to 2.1 ms after the release of
-   RST_N over the five corners (startup row, CI run of commit b3b535e).
+4. out2 enters the band of 50 mV around VREF 3.1 to 3.8 ms after the
+   release of RST_N and stays in it until the acquisition window ends.
+   When it ends, as TRIM_DONE rises, out2 leaves the band for 9 to 12 us,
+   by up to 0.22 V, and DOUT may change state once then. Ignore DOUT until
+   0.1 ms after TRIM_DONE rises.
 
-RST_N may be released as early as 0.5 ms after the supply, with neither a
-search nor a load: the servo is biased while hold is asserted, and out2
-stays within 50 mV of VREF after TRIM_DONE (row servo_quiet_after_done).
+What was run (startup bench, CI run of commit 03486b3, at each of the five
+corners: tt, and ss at 1.71 V and ff at 1.89 V, each at -40 and 85 C): a
+3 mV EMF at DC stands for a part with 3 mV of input offset; the search finds
+its code at a first power-up (codes 49 to 55 over the corners) and the bench
+stores it; the supply is cycled, and while it is off the offset grows by
+0.35 mV, more than the 27 C code of any of the trim bench's 30 mismatch
+samples drifts at the temperature and supply ends (160 uV at worst in the
+same run). RST_N is released 0.5 ms after the supply returns and the stored
+code is loaded 0.2 ms later. The startup row reads the last time out2 leaves
+the band, which is the excursion at the end of the window: 7.26 ms at every
+corner, against 20 ms. The excursion comes from the drawn servo's wiring: the
+complement of FAST couples 23 fF into the gate of gm2's output mirror
+(TILVOX design notes, Layout of the macro). In a run of the
+same bench at tt outside CI, with the servo's schematic in place of its
+extraction, out2 entered the band 3.26 ms after the release and stayed in
+it to the end of the run.
+
+RST_N released 0.5 ms after the supply with neither a search nor a load was
+run only at code 32 on a part with no mismatch (servo bench): out2 then
+stays within 1.8 to 5.7 mV of VREF from 1 ms after TRIM_DONE until the EMF
+step (row servo_quiet_after_done). This shows that the servo's bias is
+ready when hold falls. It shows nothing about an untrimmed part with
+mismatch, whose offset may lie beyond the 0.8 mV that the servo covers.
 
 Sensitivity
 -----------
 
 The sensitivity is an estimate from the model, made by `make ber` outside
-CI. Frames of the frame bench (preamble 111111110 and the word 0x7F16, 25
-bits) are sent at each amplitude, 1,000 an amplitude at each rate, in
-batches of 100 with the seeds 4001 to 4010 at 4 kbit/s and 2001 to 2010 at
-2 kbit/s, and decoded by the project's half-bit checker. A frame counts as
-an error when any of its 50 half-bits is wrong. The model's parameters come
-from the model bench at the same corner. Its noise is the transistor
-chain's .noise at out2, referred to amp1's input through the chain's gain
-from INP and synthesised from the fixed seeds at 1 us points up to 500 kHz,
-with the coil resistor's own noise at the EMF. Before the sweep the
-synthesised noise gave 89.6 mV rms at out2 against 89.5 mV from .noise at
-tt, and 104.4 against 104.3 mV at ff_hot, within the 10% that the sweep
-requires. ff_hot is swept as the worst corner, because its out2 noise
-against its gain is the largest of the five (4.15 uV at the EMF, against
-3.54 uV at tt).
+CI (run of commit 589cc54, `BER_JOBS=5 make ber`, 15,146 CPU seconds, 63
+minutes). Frames of the frame bench (preamble 111111110 and the word
+0x7F16, 25 bits) are sent at each amplitude, 1,000 an amplitude at each
+rate, in batches of 100 with the seeds 4001 to 4010 at 4 kbit/s and 2001 to
+2010 at 2 kbit/s, and decoded by the project's half-bit checker. A frame
+counts as an error when any of its 50 half-bits is wrong. The model's
+parameters come from the model bench at the same corner, on the drawn
+blocks' extractions with the damping resistor in stage1. Its noise is the
+transistor chain's .noise at out2, referred to amp1's input through the
+chain's gain from INP and synthesised from the fixed seeds at 1 us points
+up to 500 kHz, with the coil resistor's own noise at the EMF. Before the
+sweep the synthesised noise gave 89.7 mV rms at out2 against 86.2 mV from
+.noise at tt, and 104.8 against 100.9 mV at ff_hot, within the 10% that
+the sweep requires. ff_hot is swept as the worst corner, because its out2
+noise against its gain is the largest of the five (4.04 uV at the EMF,
+against 3.43 uV at tt, 3.65 uV at ss_hot, 3.12 uV at ff_cold and 2.83 uV
+at ss_cold).
 
 .. list-table::
    :header-rows: 1
@@ -319,30 +419,30 @@ against its gain is the largest of the five (4.15 uV at the EMF, against
      - ff_hot, 4 kbit/s
      - ff_hot, 2 kbit/s
    * - 7
-     - 510
-     - 535
-     - 769
-     - 773
+     - 508
+     - 525
+     - 782
+     - 777
    * - 9
-     - 125
-     - 147
-     - 356
+     - 128
+     - 138
      - 357
+     - 340
    * - 11
      - 19
-     - 29
-     - 94
-     - 108
+     - 27
+     - 104
+     - 106
    * - 13
-     - 2
-     - 4
-     - 14
+     - 1
+     - 3
+     - 15
      - 24
    * - 16
      - 0
      - 0
      - 0
-     - 3
+     - 2
    * - 20
      - 0
      - 0
@@ -354,14 +454,19 @@ against its gain is the largest of the five (4.15 uV at the EMF, against
      - 0
      - 0
 
-Each figure is out of 1,000 frames. A frame error rate of 1e-3 is reached
-between 13 and 16 uV at tt at both rates and at ff_hot at 4 kbit/s, and
-between 16 and 20 uV at ff_hot at 2 kbit/s. The amplitudes in between were
-not run, so the points are bounded rather than interpolated. The 20 uV of
-the specification gave no frame error in 1,000 at either corner and rate.
-The same seeds serve every amplitude, so the points of one curve are not
-independent. The sweep took 6,661 CPU seconds of ngspice runs (56 min 41 s
-on two runs at a time).
+Each figure is out of 1,000 frames; every failed frame is counted, none is
+left out. A frame error rate of 1e-3 is reached at 13 uV at tt and
+4 kbit/s (one error in 1,000), between 13 and 16 uV at tt and 2 kbit/s and
+at ff_hot and 4 kbit/s, and between 16 and 20 uV at ff_hot and 2 kbit/s.
+The amplitudes in between were not run, so the points are bounded rather
+than interpolated. The 20 uV of the specification gave no frame error in
+1,000 at either corner and rate. The same seeds serve every amplitude, so
+the points of one curve are not independent. The sweep before the damping
+resistor and before the blocks were drawn gave the same bounds (2, 4, 14
+and 24 errors at 13 uV, against 1, 3, 15 and 24 now), so the damping costs
+no sensitivity within the sweep's statistics; the margin at ff_hot and
+2 kbit/s stays thin, and is to come from a decoder that votes over each
+half-bit.
 
 Layout and pin placement
 ------------------------
@@ -434,7 +539,8 @@ The coupling capacitances read from the macro's flat extraction are at most
 0.31 fF from any of out2, DOUT, D5 to D0, HOLD and FAST to INP or sum1
 (D1 to sum1), against a budget of 1 fF; none of them reaches INP at all.
 CLK does not enter the analog macro. The figures are those of the coupling
-bench of signoff/tilvox_analog.toml (scripts/coupling.tcl).
+bench of signoff/tilvox_analog.toml (scripts/coupling.tcl) in the CI run of
+commit 03486b3.
 
 .. list-table::
    :header-rows: 1
@@ -472,13 +578,15 @@ Plots
 -----
 
 The plots are drawn by scripts/plots.tcl with gnuplot (`make plots`) from
-the run folders of the CI run named above and from the table of make ber.
+the run folders of the clean-clone CI run of commit 03486b3 and from the
+table of make ber; the supply-rejection plot stands in its own section.
 
 .. image:: plot_response.png
 
-The EMF-to-out2 response at tt, ss_hot and ff_cold, to 1 MHz. The coil
-resonates at 107.2 kHz and peaks 22.4 dB above the 4 kHz gain at tt,
-19.2 dB at ss_hot and 25.4 dB at ff_cold (ac bench, stage1 extracted). At
+The EMF-to-out2 response at tt, ss_hot and ff_cold, to 1 MHz, with every
+drawn block extracted. The coil resonates at 106.8 kHz, and with the
+damping resistor across INP and VREFS the response peaks 6.85 dB above the
+4 kHz gain at tt, 4.80 dB at ss_hot and 8.57 dB at ff_cold (ac bench). At
 ff_cold the gain stays within 3 dB up to the resonance, so the upper edge
 reads past it.
 

@@ -128,7 +128,7 @@ Bias
   the netlist anyway. The gate now carries the IBIAS label itself, and the
   Makefile deletes a netlist whenever xschem fails.
 - The first mirrors (W 1.5, L 8 um, undegenerated) gave 2.3 pA/rtHz of
-  current noise at 4 kHz, which the DAC scales by |code - 32| x 75 nA / 1 uA
+  current noise at 4 kHz, which the DAC scales by abs(code - 32) x 75 nA / 1 uA
   to 5.4 pA/rtHz at codes 0 and 63, about 11 nV/rtHz at the input. Mirrors of
   8/8 um with 200 kOhm of res_high_po degeneration give 0.49 pA/rtHz and hold
   1 uA within 1.5% for pins from 0.4 to 1.4 V at tt, ss_cold and ff_hot.
@@ -219,6 +219,28 @@ Layout of the macro
   drawn stage2 (four W 1 devices) simulated, which hid it. The schematic now
   gives MON as W 4, nf 1, which simulates and still matches the four drawn
   fingers in LVS.
+- On the drawn servo, out2 leaves the 50 mV band for 9 to 12 us, by up to
+  0.22 V, when the acquisition window ends and TRIM_DONE rises (startup
+  bench, CI run of commit 03486b3, every corner); the startup row then reads
+  7.26 ms, the time of that excursion, where out2 had entered the band 3.1
+  to 3.8 ms after RST_N. Runs of the startup bench at tt outside CI, each on
+  a copy of the extracted netlist, found the cause: with the servo's
+  schematic, or with every capacitor of its extraction removed, there was no
+  excursion (out2 within 48 mV from 3.26 ms after RST_N); with the
+  capacitors on FAST alone removed it stayed (0.26 V), and so it did with
+  every capacitor on the servo's output removed (0.21 V). The complement of
+  FAST, which since the fast-core clamps runs along the whole inner NMOS
+  row, lies 23.4 fF from drain2a, the gate of gm2's output mirror; when FAST
+  falls it rises by 1.8 V, and the mirror passes the kick to the first
+  summing node. With that one capacitor removed the excursion fell from
+  0.19 to 0.05 V. Keeping the channel tracks beside gm2's output mirrors
+  free took that capacitance to 11.2 fF and the excursion to 0.10 V at the
+  cost of 7.2 um of height, and two free tracks to 7.4 fF at 28.8 um; the
+  rest lies outside the channels. Neither was adopted, and the excursion is
+  not mended: a local driver of the clamps' gate line near the fast core, or
+  a shield over drain2a, is the next step. The datasheet tells the
+  integrator to ignore DOUT until 0.1 ms after TRIM_DONE rises, and the
+  pending list carries it.
 - signoff refuses a schematic with ideal elements for LVS, so the wire
   estimates left cells/tilvox_analog.spice. They are bench files
   (benches/chain_wires.spice, benches/macro_wires.spice) on the macro's
@@ -360,3 +382,11 @@ Continuous integration
   120 minutes; nothing in the bench or its limits changed. Under the same
   cap the run then passed in 59 minutes, with frame runs of 41 to 50
   minutes and every figure as on 8 free cores.
+- With all five blocks drawn and simulated on signoff's extraction, the
+  frame runs of a full `make test` took 45 to 53 minutes each on 8 shared
+  cores, and the whole CI would not have fitted two cores. With the merged
+  extractions (section Simulation time) the clean-clone run of commit
+  03486b3 took 17 min 12 s and 119 CPU minutes on 8 cores, and that of
+  commit 589cc54 under the two-core cap 68 min 37 s and 136 CPU minutes,
+  with frame runs of 40 to 45 minutes; all five configurations ended
+  SIGNOFF PASS in both.

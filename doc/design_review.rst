@@ -1,8 +1,9 @@
 TILVOX design review
 ====================
 
-The plan was reviewed twice before and during the first circuit, and the
-first circuit once after it landed. Each row below is a fault that the
+The plan was reviewed twice before and during the first circuit, the first
+circuit once after it landed, and the drawn first stage once before the
+rest of the macro was drawn. Each row below is a fault that the
 review showed with a concrete case, the fix now in the design, and the bench
 or run that covers it. Where the covering part is not built yet, it says so;
 such parts stand in the pending list.
@@ -210,3 +211,107 @@ Review of the first circuit
        six schematics at this point would rerun every bench for no change
        in the circuit.
      - later work, not run.
+
+Review of the drawn first stage
+-------------------------------
+
+Each figure below names its run: "CI run" is the clean-clone run of commit
+03486b3 on 8 cores (`HOME=$(mktemp -d) bash .ci/run`), where signoff/tilvox.toml
+simulated every drawn block on its extraction and signoff/tilvox_analog.toml
+the whole macro's flat extraction.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - D1
+     - VREF was one ideal node in every bench, but in the drawn macro
+       stage2's feedback current and the servo's return flow in VREF metal.
+       Resistance shared with Rg1's return sits in series with the input:
+       1 Ohm cost 0.6 to 0.9 dB, and 3 Ohm took chain_gain to 85.72 dB at
+       ff_cold, below its 86 dB.
+     - serious (chain_gain on the drawn macro)
+     - Kelvin reference: Rg1 and the damping resistor return to VREFS, a
+       pin of its own that carries no other current and is joined to VREF
+       only at the coil's cold end. Nothing is shared inside the macro; the
+       drawing script adds up 0.87 Ohm for VREFS from its pin to stage1,
+       in series with Rg1 and the damping resistor alone, and VREF is drawn 3 um wide (10.5 Ohm from its
+       pin to stage2).
+     - LVS of tilvox_analog, which sees VREFS apart (SIGNOFF PASS in the CI
+       run). Row return_shift: with 2 Ohm in series with the macro's VREF
+       return the 4 kHz gain moves by -0.0082 to -0.0117 dB over the five
+       corners, against 0.1 dB, both on the drawn blocks (signoff/tilvox.toml)
+       and on the macro's flat extraction (signoff/tilvox_analog.toml).
+   * - D2
+     - At the coil's resonance INP sees 45 kOhm to VREF and the chain still
+       has about 74 dB, so a few femtofarads from out2 to INP close a loop:
+       5 fF raised the peak from 25.4 to 42.2 dB over the 4 kHz gain at
+       ff_cold.
+     - serious (oscillation near 107 kHz)
+     - 10 kOhm of res_high_po from INP to VREFS inside stage1 damps the
+       tank; INP runs beside VREFS to the boundary, and out2, DOUT, the code
+       lines, HOLD and FAST are kept away from INP and sum1.
+     - ac bench in the CI run: peak 4.80 to 8.57 dB over the 4 kHz gain
+       without coupling, and row peak_couple, with 2 fF from out2 to INP,
+       5.04 to 9.08 dB (ff_cold) against 20 dB. The coupling bench reads at
+       most 0.31 fF (D1 to sum1) from the macro's extraction against 1 fF,
+       and none to INP. input_noise stays at most 22.3 nV/rtHz (ff_hot) and
+       upper_edge at least 26.6 kHz (ss_hot).
+   * - D3
+     - With FAST low the servo's fast core floated, held only by off
+       devices, two of which touch the C node; their leakage depends on
+       where those nodes drift.
+     - moderate
+     - Five clamps gated by FAST's complement hold fold1f, fold2f, src2f,
+       mir1f and mir2f at VREF while FAST is low, so the devices on the C
+       node are hard off with no drain-source voltage.
+     - servo hold bench at ff_hot, HOLD high and FAST low: the C node's
+       leakage fell from 10.0 to 3.7 pA (TILVOX design notes, Layout of the
+       macro). Rows residual_servo_held (at most 0.018 mV) and
+       trimmed_drift_servo (at most 20.2 mV) in the CI run.
+   * - D4
+     - Two start-up sentences of the datasheet went beyond their runs: the
+       settling after a load was run with a code found at the same
+       temperature on a nominal part, and the release of RST_N with neither
+       search nor load was run at code 32 with no mismatch.
+     - moderate (datasheet)
+     - The startup bench loads a stored code into a part that has drifted by
+       more than any 27 C code of the 30 mismatch samples drifts at the ends,
+       at every corner, and the datasheet says what was run; the sentence on
+       RST_N without a search or a load now says only that the bias is ready.
+     - startup bench in the CI run: 3 mV of planted offset searched (codes
+       49 to 55), 0.35 mV of drift during a power cycle against 160 uV at
+       worst in the trim bench, the code loaded: out2 enters the 50 mV band
+       3.1 to 3.8 ms after RST_N. When the acquisition window ends it leaves
+       the band for 9 to 12 us (up to 0.22 V), so the startup row reads
+       7.26 ms; that excursion, through the complement of FAST that the D3
+       clamps brought along gm2's output mirror, is open (TILVOX design
+       notes, Layout of the macro; pending list).
+   * - D5
+     - The macro shares VDD with the secure element's logic, and its supply
+       rejection had not been measured.
+     - moderate (interference)
+     - The ac bench drives VDD alone and prints the rejection referred to
+       the EMF at 4 and 20 kHz; the datasheet gives the curve and the ripple
+       that costs 1 dB of sensitivity.
+     - ac bench in the CI run: 70.30 to 74.79 dB at 4 kHz and 56.93 to
+       61.14 dB at 20 kHz over the five corners, ss_hot lowest (TILVOX
+       datasheet, Supply rejection).
+   * - D6
+     - The sensitivity margin at the worst corner was thin: the model's sweep
+       put a frame error rate of 1e-3 between 16 and 20 uV at ff_hot,
+       2 kbit/s.
+     - minor (margin)
+     - The damping was to cost no sensitivity; the margin is to come from a
+       decoder that votes over the half-bit, later work.
+     - make ber on commit 589cc54, with the damping resistor and every
+       block drawn: 1e-3 frame errors at 13 uV at tt and 4 kbit/s, between
+       13 and 16 uV at tt and 2 kbit/s and at ff_hot and 4 kbit/s, and
+       between 16 and 20 uV at ff_hot and 2 kbit/s, the same bounds as
+       before the damping (TILVOX datasheet, Sensitivity). The margin at
+       ff_hot and 2 kbit/s is still thin; the decoder is later work.

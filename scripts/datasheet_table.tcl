@@ -77,14 +77,15 @@ foreach record [lrange $records 1 end] {
 }
 
 # Where a figure comes from: the model bench's rows from the model, the
-# logic's from its RTL or the flow, and every chain bench simulates stage1's
-# extraction with the other blocks as schematics.
+# logic's from its RTL or the flow, and every chain bench simulates the
+# extractions of the five drawn blocks (stage1, stage2, the servo, the slicer
+# and the bias).
 proc source_of {figure} {
     switch -glob -- $figure {
         model.*              { return "model" }
         logic.* - reset.*    { return "RTL" }
         flow.*               { return "routed logic" }
-        default              { return "stage1 extracted" }
+        default              { return "drawn blocks extracted" }
     }
 }
 

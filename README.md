@@ -27,76 +27,99 @@ joined to VREF only at the coil's cold end.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit b3b535e
-(`HOME=$(mktemp -d) bash .ci/run`), which simulated the extracted first
-stage (tilvox_stage1, drawn in Magic) with the rest of the chain as
-schematic with estimated wire loads, at all five corners of `make test`: tt
-(1.80 V, 27 C), ss and ff at both temperature ends, with VDD at 1.71 V on ss
-and 1.89 V on ff. Both configurations ended SIGNOFF PASS. The source column
-says which netlist or model the row read. The TILVOX datasheet gives min,
-typ and max of every row from the same run.
+Every figure below comes from the clean-clone CI run of commit 03486b3 on 8
+cores (`HOME=$(mktemp -d) bash .ci/run`), at all five corners of `make
+test`: tt (1.80 V, 27 C), ss and ff at both temperature ends, with VDD at
+1.71 V on ss and 1.89 V on ff. All five configurations ended SIGNOFF PASS.
+The source column says what the row read: "drawn blocks" is a chain bench
+of signoff/tilvox.toml holding the extractions of all five drawn blocks
+(stage1, stage2, the servo, the slicer and the bias, fingers merged) with
+the top-level wire loads of the macro's extraction, and the kit's buffers
+from their SPICE netlists (signoff prints such rows as "met on the
+schematic" because of those buffers); "macro" is the whole macro's flat
+extraction (signoff/tilvox_analog.toml); "stage1" and "stage2" are a block's
+own configuration on its extraction. The TILVOX datasheet gives min, typ and
+max of every row from the same run.
 
 | row | limit | tt | worst (corner) | source | bench |
 |---|---|---|---|---|---|
-| function_typical, function | 200 of 200 half-bits | 200 | 200 at every corner | extracted stage1 | frame |
-| frame_20u_4k, frame_20u_2k | 50 of 50 half-bits | 50, 50 | 50 at every corner | extracted stage1 | frame |
-| supply_current | at most 90 uA | 58.4 uA | (tt only) | extracted stage1 | frame (idle window, VDD and IBIAS) |
-| chain_gain | at least 86 dB | 88.05 dB | 87.96 dB (ss_hot) | extracted stage1 | ac |
-| upper_edge | at least 20 kHz | 42.9 kHz | 30.8 kHz (ss_hot) | extracted stage1 | ac |
-| lower_edge | at most 300 Hz | 143 Hz | 205 Hz (ff_cold) | extracted stage1 | ac |
-| input_noise | at most 35 nV/rtHz | 19.1 nV/rtHz | 22.2 nV/rtHz (ff_hot) | extracted stage1 | noise |
-| noise_integrated (stretch) | at most 4 uV rms | 2.53 uV rms | 2.94 uV rms (ff_hot) | extracted stage1 | noise |
-| residual_offset | at most 200 uV | 2.3 to 151.3 uV over 30 samples | 151.3 uV (sample 19) | extracted stage1 | trim |
-| pm_amp1 | at least 50 deg | 89.4 deg | 89.0 deg (ss_cold) | extracted stage1 | loop |
-| pm_amp1 (signoff/tilvox_stage1.toml) | at least 50 deg | 88.7 deg | 88.4 deg (ss_cold) | extracted stage1 | stage1_loop |
-| pm_amp2 | at least 50 deg | 88.8 deg | 88.6 deg (ss_cold) | extracted stage1 | loop |
-| servo_overshoot | at most 0.1% | 0.000% | 0.002% (ss_hot) | extracted stage1 | servo |
-| startup | at most 20 ms | 2.10 ms | 2.10 ms (tt) | extracted stage1 | startup |
-| model_gain | at most 1 dB | 0.095 dB | 0.110 dB (ff_hot) | model against extracted stage1 | model |
-| logic_bench | no failure | 0 of 252 cases | | RTL | logic |
+| function_typical, function | 200 of 200 half-bits | 200 | 200 at every corner | drawn blocks | frame |
+| frame_20u_4k, frame_20u_2k | 50 of 50 half-bits | 50, 50 | 50 at every corner | drawn blocks | frame |
+| supply_current | at most 90 uA | 58.4 uA | (tt only) | drawn blocks | frame (idle window, VDD and IBIAS) |
+| chain_gain | at least 86 dB | 88.00 dB | 87.89 dB (ss_hot) | drawn blocks | ac |
+| chain_gain (signoff/tilvox_analog.toml) | at least 86 dB | 88.00 dB | 87.89 dB (ss_hot) | macro | ac |
+| upper_edge | at least 20 kHz | 35.2 kHz | 26.6 kHz (ss_hot) | drawn blocks | ac |
+| lower_edge | at most 300 Hz | 134 Hz | 191 Hz (ff_cold) | drawn blocks | ac |
+| input_noise | at most 35 nV/rtHz | 19.2 nV/rtHz | 22.3 nV/rtHz (ff_hot) | drawn blocks | noise |
+| noise_integrated (stretch) | at most 4 uV rms | 2.53 uV rms | 2.95 uV rms (ff_hot) | drawn blocks | noise |
+| residual_offset | at most 200 uV | 1.8 to 141.2 uV over 30 samples | 141.2 uV (sample 18) | drawn blocks | trim |
+| pm_amp1 | at least 50 deg | 92.3 deg | 92.2 deg (ff_hot) | drawn blocks | loop |
+| pm_amp1 (signoff/tilvox_stage1.toml) | at least 50 deg | 88.9 deg | 88.4 deg (ss_cold) | stage1 | stage1_loop |
+| pm_amp2 | at least 50 deg | 91.9 deg | 91.6 deg (ff_hot) | drawn blocks | loop |
+| pm_amp2 (signoff/tilvox_stage2.toml) | at least 50 deg | 88.0 deg | 87.7 deg (ss_cold) | stage2 | stage2_loop |
+| servo_overshoot | at most 0.1% | 0.000% | 0.002% (ss_hot) | drawn blocks | servo |
+| servo_overshoot (signoff/tilvox_servo.toml) | at most 0.1% | 0.000% | 0.002% (ss_hot) | drawn blocks | servo |
+| startup | at most 20 ms | 7.26 ms | 7.27 ms (ss_hot) | drawn blocks | startup |
+| model_gain | at most 1 dB | 0.121 dB | 0.146 dB (ss_hot) | model against drawn blocks | model |
+| logic_bench | no failure | 0 | | RTL | logic |
 | reset_unknown | no unknown output | 0 | | RTL | reset |
 | flow_violations | none | 0 | | routed tilvox_trim | flow |
-| setup_slack_slow, setup_slack_fast | at least 0 ns | 89,996.6 and 89,999.0 ns | | routed tilvox_trim | flow |
+| setup_slack_slow, setup_slack_fast | at least 0 ns | 89,997 and 89,999 ns | | routed tilvox_trim | flow |
 | hold_slack_slow, hold_slack_fast | at least 0 ns | 0.361 and 0.144 ns | | routed tilvox_trim | flow |
 
-The ac bench also prints the highest gain above the 20 kHz band, from a
-sweep of 60 to 180 kHz in 250 Hz steps: the coil's resonance at 107.2 kHz
-peaks 22.4 dB above the 4 kHz gain at tt, 19.2 dB at ss_hot and 25.4 dB at
-ff_cold. At ff_cold the response stays within 3 dB of its 4 kHz value up to
-the resonance, so the upper edge there reads 123 kHz, past it.
+The startup row reads a short excursion of out2 when the acquisition window
+ends: out2 enters the 50 mV band 3.1 to 3.8 ms after RST_N, leaves it for
+9 to 12 us (up to 0.22 V) as TRIM_DONE rises, and stays in it from then on.
+The excursion is open: the complement of FAST, wired to the servo's
+fast-core clamps, couples 23 fF into the gate of gm2's output mirror
+(TILVOX design notes; pending list).
 
-Before trim the input offset over the 30 samples runs from -1666 to +843 uV
-(sigma 564 uV), with codes 21 to 37. The frame bench measured chain delays of
-4.8 to 8.5 us (ss_hot longest), and the smallest distance from a half-bit's
-sampling instant to an edge of DOUT was 61.9 us of the 125 us half-bits at
-4 kbit/s and 123.5 us of 250 us at 2 kbit/s.
+The ac bench also prints the highest gain above the 20 kHz band, from a
+sweep of 60 to 180 kHz in 250 Hz steps: with the damping resistor the
+coil's resonance at 106.8 kHz peaks 4.8 (ss_hot) to 8.6 dB (ff_cold) above
+the 4 kHz gain. At ff_cold the response stays within 3 dB of its 4 kHz
+value up to the resonance, so the upper edge there reads 121.7 kHz, past
+it. Its supply rejection, referred to the EMF, is 70.3 to 74.8 dB at 4 kHz
+and 56.9 to 61.1 dB at 20 kHz (ss_hot lowest).
+
+Before trim the input offset over the 30 samples runs from -1800 to +593 uV
+(sigma 546 uV), with codes 20 to 35. The frame bench measured chain delays
+of 5.5 to 9.2 us (ss_hot longest), and the smallest distance from a
+half-bit's sampling instant to an edge of DOUT was 59.7 us of the 125 us
+half-bits at 4 kbit/s and 121.4 us of 250 us at 2 kbit/s.
 
 The project adds rows of its own for the cases of the reviews (TILVOX design
 review):
 
 | row | limit | tt | worst | source | bench |
 |---|---|---|---|---|---|
-| model_lower_edge | at most 300 Hz | 147 Hz | 211 Hz (ff_cold) | model | model |
-| residual_servo_held | servo capacitor within 5 mV of VREF | 0.016 mV worst of 30 samples | | extracted stage1 | trim |
-| frame_hold_through_search | hold not released before TRIM_START falls | 0 ms | 0 ms at every corner | extracted stage1 | frame |
-| frame_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.40 ms before | 0.40 ms at every corner | extracted stage1 | frame |
-| servo_quiet_after_done | out2 within 50 mV of VREF after TRIM_DONE | 5.0 mV | 13.7 mV (ff_hot) | extracted stage1 | servo |
-| startup_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.50 ms before | 0.50 ms at every corner | extracted stage1 | startup |
-| trimmed_drift | at most 800 uV | 11.5 to 192.1 uV over 30 samples | 192.1 uV (sample 4) | extracted stage1 | trim |
-| trimmed_drift_servo | out2 within 50 mV of VREF | 4.0 to 28.5 mV over 30 samples | 28.5 mV (sample 10) | extracted stage1 | trim |
+| model_lower_edge | at most 300 Hz | 139 Hz | 196 Hz (ff_cold) | model | model |
+| return_shift | 2 Ohm in the VREF return moves the 4 kHz gain by at most 0.1 dB | -0.0097 dB | -0.0117 dB (ff_cold) | drawn blocks; macro the same | ac |
+| peak_couple | resonance peak with 2 fF from out2 to INP at most 20 dB over the 4 kHz gain | 7.22 dB | 9.08 dB (ff_cold) | drawn blocks; macro the same | ac |
+| coupling | at most 1 fF from out2, DOUT, D5 to D0, HOLD, FAST to INP or sum1 | 0.31 fF (D1 to sum1), none to INP | | macro | coupling |
+| residual_servo_held | servo capacitor within 5 mV of VREF | 0.018 mV worst of 30 samples | | drawn blocks | trim |
+| frame_hold_through_search | hold not released before TRIM_START falls | 0 ms | 0 ms at every corner | drawn blocks | frame |
+| frame_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.40 ms before | 0.40 ms at every corner | drawn blocks | frame |
+| servo_quiet_after_done | out2 within 50 mV of VREF after TRIM_DONE | 2.5 mV | 5.7 mV (ff_hot) | drawn blocks | servo |
+| startup_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.50 ms before | 0.50 ms at every corner | drawn blocks | startup |
+| trimmed_drift | at most 800 uV | 11.9 to 160.2 uV over 30 samples | 160.2 uV (sample 15) | drawn blocks | trim |
+| trimmed_drift_servo | out2 within 50 mV of VREF | 2.5 to 20.2 mV over 30 samples | 20.2 mV (sample 13) | drawn blocks | trim |
 
-Planted faults, each caught in that run: the servo's capacitor at half its
-area (lower_edge 389 Hz and model_lower_edge 399 Hz at ff_cold), amp2's
-Miller capacitor CC2 on MIR instead of GN (pm_amp2 24.9 to 27.5 deg), the
-trim decision on the second edge (968 failures of the logic bench), and
-stage1's summing wire on the wrong Rf node (LVS).
+Planted faults, each caught in that run: the servo's capacitor at 14 of its
+28 units, in its schematic and its drawing (lower_edge 360.9 Hz and
+model_lower_edge 364.6 Hz at ff_cold), amp2's Miller capacitor CC2 on MIR
+instead of GN, in both views (pm_amp2 17.8 to 21.5 deg in the loop bench
+and 25.2 to 28.1 deg in stage2_loop), the trim decision on the second edge
+(968 failures of the logic bench), and stage1's summing wire on the wrong
+Rf node (LVS).
 
-`make ber` ran once, outside CI, on the model with its noise estimated from
-.noise (seeds 4001 to 4010 and 2001 to 2010, 1,000 frames a point): a frame
-error rate of 1e-3 lies between 13 and 16 uV at tt at both rates and at
-ff_hot at 4 kbit/s, and between 16 and 20 uV at ff_hot at 2 kbit/s, with no
-frame error at 20 uV. The TILVOX datasheet has the
-table, the plots and the trim procedure.
+`make ber` ran outside CI on commit 589cc54 (the model set from the drawn
+blocks' extractions, its noise estimated from .noise; seeds 4001 to 4010
+and 2001 to 2010, 1,000 frames a point): a frame error rate of 1e-3 lies at
+13 uV at tt and 4 kbit/s, between 13 and 16 uV at tt and 2 kbit/s and at
+ff_hot and 4 kbit/s, and between 16 and 20 uV at ff_hot and 2 kbit/s, with
+no frame error at 20 uV. The TILVOX datasheet has the table, the plots and
+the trim procedure.
 
 ## Layout
 
@@ -154,8 +177,11 @@ tcllib, GNU make, gnuplot for the plots only, the sky130A PDK under
 `PDK_ROOT`, and `signoff`, the sign-off command of this machine. Only a
 last line of `SIGNOFF PASS` from `signoff run` is signed off; `SIGNOFF OPEN`
 means that everything that failed is on the pending list. In the CI run
-above both signoff/tilvox_stage1.toml and signoff/tilvox.toml ended
-SIGNOFF PASS, with an empty pending list.
+above all five configurations (signoff/tilvox_stage1.toml,
+tilvox_stage2.toml, tilvox_servo.toml, tilvox_analog.toml and tilvox.toml)
+ended SIGNOFF PASS. The pending list (signoff/pending, printed at the end of
+`make test`) holds one row of the project's own, the excursion of out2 when
+the acquisition window ends; no row of the specification is on it.
 
 ## Ports
 
@@ -209,7 +235,7 @@ values. The EMF steps between -A and +A with 10 us edges.
 | noise | `.noise` referred to the EMF: spot at 4 kHz and 500 Hz to 20 kHz |
 | loop | loop gain of each amplifier in place by Tian's method, amp1's probe between stage1's OUT1 and FB1 |
 | servo | power-up, RST_N released at 0.5 ms with code 32 and the acquisition window, then a 10 uV EMF step with a 100 us edge |
-| startup | 3 mV of planted offset searched at a first power-up, the code stored by the bench, a power cycle, RST_N released and the code loaded |
+| startup | 3 mV of planted offset searched at a first power-up, the code stored by the bench, a power cycle in which the offset grows by 0.35 mV (more than any mismatch sample's code drifts at the ends), RST_N released and the stored code loaded |
 | trim | per mismatch sample on operating points, servo held: the offset at code 32, the search, the residual at 27 C and 1.80 V, then the same code at -40 and 85 C at both supply limits |
 | stage1_loop | amp1's loop gain in the extracted stage1, loaded by stage2 (signoff/tilvox_stage1.toml) |
 | stage2_loop | amp2's loop gain in the extracted stage2, loaded by the slicer's and the servo's inputs (signoff/tilvox_stage2.toml) |
@@ -222,43 +248,52 @@ values. The EMF steps between -A and +A with 10 us edges.
 
 ## CPU time
 
-The CI run above took 17 min 33 s on 8 cores and 101 CPU minutes (user and
-system time of `bash .ci/run` and all it started), against a budget of 210
-CPU minutes and an aim of 30 minutes. `make ber` was running on two more
-cores during that run. The times a run below are wall-clock times of each
-run folder, with up to ten processes sharing the 8 cores, so they are upper
-bounds of its CPU time; their sum (129 minutes) is larger than the CPU time
-for that reason.
+The CI run above took 17 min 12 s on 8 cores and 119 CPU minutes (user and
+system time of `bash .ci/run` and all it started), against the aims of 30
+minutes on 8 cores and 90 minutes under a cap of two cores. Nothing else
+ran during it. The times a run below are wall-clock times of each run
+folder, with up to 24 processes sharing the 8 cores, so they are upper
+bounds of its CPU time, and their sum is larger than the CPU time for that
+reason.
 
-| bench | runs in CI | time a run | sum |
+| bench or check | runs in CI | time a run | sum |
 |---|---|---|---|
-| frame | 5 corners | 817 s | 68.1 min |
-| trim | 30 samples at tt | 60 s | 29.8 min |
-| startup | 5 corners | 117 s | 9.7 min |
-| servo | 5 corners | 103 s | 8.6 min |
-| ac | 5 corners | 34 s | 2.8 min |
-| loop | 5 corners | 32 s | 2.7 min |
-| model | 5 corners | 29 s | 2.4 min |
-| noise | 5 corners | 29 s | 2.4 min |
-| flow | once, 2 cores | 51 s | 0.8 min |
+| frame | 5 corners | 485 to 573 s | 44.3 min |
+| trim | 30 samples at tt | 53 to 94 s | 31.9 min |
+| ac (signoff/tilvox.toml) | 5 corners | 72 to 135 s | 9.3 min |
+| startup | 5 corners | 67 to 89 s | 6.6 min |
+| servo | 5 corners | 55 to 60 s | 4.8 min |
+| noise | 5 corners | 23 to 54 s | 3.4 min |
+| model | 5 corners | 26 to 42 s | 2.9 min |
+| loop | 5 corners | 18 to 48 s | 2.3 min |
+| flow | once, 2 cores | 90 s | 1.5 min |
 | logic, reset | once | under 1 s | |
-| four planted faults of signoff/tilvox.toml | their rows at 5 corners | | 62 s wall |
-| signoff/tilvox_stage1.toml | DRC, LVS, extraction, 5 corners, 1 fault | | under 1 min |
-| build and script tests | | | under 1 min |
-| all | | | 101 CPU minutes, 17 min 33 s on 8 cores |
+| four planted faults of signoff/tilvox.toml | their rows at 5 corners | | 98 s wall |
+| signoff/tilvox_stage1.toml | DRC, LVS, extraction, stage1_loop at 5 corners, 1 fault | | 196 s wall |
+| signoff/tilvox_stage2.toml | DRC, LVS, extraction, stage2_loop at 5 corners, 1 fault | | 70 s wall |
+| signoff/tilvox_servo.toml | DRC, LVS, extraction of 5 blocks, servo at 5 corners | | 319 s wall |
+| signoff/tilvox_analog.toml | DRC, LVS, extraction, LEF of the macro, ac at 5 corners, coupling | | 515 s wall |
+| build and script tests | | | about 1 min |
+| all | | | 119 CPU minutes, 17 min 12 s on 8 cores |
+
+Before the chain benches took the merged extractions, the same frame bench
+at tt took 757 s of one core on an idle machine against 253 s now, with the
+same figures (TILVOX design notes, Simulation time).
 
 On a machine whose CPU time is capped below the cores it shows, every run
 gets a small share, because signoff starts as many runs as there are cores
-and both configurations run side by side. With a cap of two cores out of
-eight (a cgroup quota), clean-clone runs of `bash .ci/run` gave:
+and the configurations run side by side; the frame bench therefore has a
+time-out of 120 minutes. Clean-clone runs of `bash .ci/run` under a cap of
+two cores out of eight (a cgroup quota of 200 ms each 100 ms):
 
-| commit | frame time-out | result | wall time | frame runs |
-|---|---|---|---|---|
-| cd375ac | 30 minutes (signoff's default) | SIGNOFF FAIL: all five frame runs timed out | 48 min 35 s | stopped at 30 min |
-| cd375ac and the frame bench's `minutes = 120` | 120 minutes | both configurations SIGNOFF PASS, every figure as on 8 free cores | 58 min 56 s | 41 to 50 min |
+| commit | result | wall time | frame runs |
+|---|---|---|---|
+| cd375ac, frame time-out 30 minutes | SIGNOFF FAIL: all five frame runs timed out | 48 min 35 s | stopped at 30 min |
+| cd375ac, frame time-out 120 minutes | both configurations SIGNOFF PASS | 58 min 56 s | 41 to 50 min |
+| 589cc54, frame time-out 120 minutes, five configurations | all five SIGNOFF PASS | 68 min 37 s, 136 CPU minutes | 40 to 45 min |
 
-The first of these ended as a CI run of cd375ac had, after 2,227 s.
-
-A second clean-clone run, of commit 139c77b (documents, plots, their scripts
-and two unit tests on top of b3b535e), with nothing else running, took 10 min 56 s and
-80 CPU minutes, and every figure of both configurations was unchanged.
+The last run is of commit 589cc54, which differs from the CI run of
+03486b3 above only in make ber's job count, the supply-rejection plot and
+documents; the commits after it change documents, the layout scripts'
+shared procedures (the built GDS is the same on every layer) and the
+datasheet's table generator. `make ber` ran on five more cores beside it.
