@@ -121,20 +121,8 @@ proc draw::place {parent cell x y {flipped 0}} {
 
 # Centre of a placed cell's port label, in the parent's um.
 proc draw::terminal {parent cell name} {
-    variable places
-    load $cell
-    select top cell
-    findlabel $name
-    lassign [box values] x1 y1 x2 y2
-    select clear
-    load $parent
-    lassign [dict get $places $parent $cell] x y left bottom right flipped
-    set cx [expr {($x1 + $x2) / 400.0 - $left}]
-    set cy [expr {($y1 + $y2) / 400.0 - $bottom}]
-    if {$flipped} {
-        set cx [expr {$right - $left - $cx}]
-    }
-    list [expr {$x + $cx}] [expr {$y + $cy}]
+    lassign [terminal_box $parent $cell $name] x1 y1 x2 y2
+    list [expr {($x1 + $x2) / 2.0}] [expr {($y1 + $y2) / 2.0}]
 }
 
 # Manhattan path through the points, with square ends so that corners join.
