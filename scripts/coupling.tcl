@@ -4,6 +4,7 @@
 
 set here [file dirname [info script]]
 source [file join $here report.tcl]
+source [file join $here spice.tcl]
 
 namespace eval coupling {
     variable cell tilvox_analog
@@ -12,18 +13,12 @@ namespace eval coupling {
     variable budget_ff 1.0
 }
 
-# SPICE number with an optional scale suffix.
+# A capacitance as a SPICE number (scripts/spice.tcl).
 proc coupling::number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15 a 1e-18}
-    if {![regexp -nocase {^([-+]?(?:[0-9]+\.?[0-9]*|\.[0-9]+)(?:e[-+]?[0-9]+)?)(t|g|meg|k|m|u|n|p|f|a)?f?$} \
-            $text -> mantissa suffix]} {
+    if {[catch {spice::number $text} value]} {
         error "'$text' is not a capacitance"
     }
-    set scale 1.0
-    if {$suffix ne ""} {
-        set scale [dict get $scales [string tolower $suffix]]
-    }
-    return [expr {$mantissa * $scale}]
+    return $value
 }
 
 # Capacitors of one subcircuit as a list of {net net farads}, and every net
@@ -36,13 +31,11 @@ proc coupling::read {path cell} {
     set text [::read $handle]
     close $handle
 
-    # join continuation lines
-    regsub -all {\n\+} $text { } text
     set inside 0
     set found 0
     set capacitors {}
     set nets [dict create]
-    foreach line [split $text \n] {
+    foreach line [spice::lines $text] {
         set line [string trim $line]
         if {$line eq "" || [string index $line 0] eq "*"} {
             continue

@@ -13,40 +13,21 @@
 # areas and perimeters are the fingers' mean, so their sums are kept. Every
 # other line (capacitors, resistors, MIM units) is written as Magic wrote it.
 
+source [file join [file dirname [info script]] spice.tcl]
+
 namespace eval merge {}
 
-# A SPICE number with an optional scale suffix.
+# A value of a device line as a SPICE number (scripts/spice.tcl).
 proc merge::number {text} {
-    set scales {t 1e12 g 1e9 meg 1e6 k 1e3 m 1e-3 u 1e-6 n 1e-9 p 1e-12 f 1e-15}
-    set lower [string tolower $text]
-    if {[string is double -strict $lower]} {
-        return [expr {double($lower)}]
+    if {[catch {spice::number $text} value]} {
+        error "not a number: $text"
     }
-    foreach {suffix scale} $scales {
-        set body [string range $lower 0 end-[string length $suffix]]
-        if {[string match *$suffix $lower] && [string is double -strict $body]} {
-            return [expr {$body * $scale}]
-        }
-    }
-    error "not a number: $text"
-}
-
-# Lines with their continuations joined.
-proc merge::lines {text} {
-    set result {}
-    foreach line [split $text \n] {
-        if {[string match +* $line] && [llength $result] > 0} {
-            lset result end "[lindex $result end] [string range $line 1 end]"
-        } else {
-            lappend result $line
-        }
-    }
-    return $result
+    return $value
 }
 
 # The ports of `.subckt CELL` in a netlist's text.
 proc merge::ports {text cell} {
-    foreach line [lines $text] {
+    foreach line [spice::lines $text] {
         set words [regexp -all -inline {\S+} $line]
         if {[string equal -nocase [lindex $words 0] .subckt]
                 && [string equal -nocase [lindex $words 1] $cell]} {
@@ -74,7 +55,7 @@ proc merge::netlist {flat_text schematic_ports cell} {
     set order {}
     set others {}
     set fingers 0
-    foreach line [lines $flat_text] {
+    foreach line [spice::lines $flat_text] {
         set words [regexp -all -inline {\S+} $line]
         if {[llength $words] == 0 || [string match {\**} [lindex $words 0]]} {
             continue
