@@ -148,41 +148,6 @@ proc amp1::pin {channel net x layer y} {
     lappend pins [list $channel $net [snap $x] $layer [snap $y]]
 }
 
-# Tap ring on its centreline, with a full locali and metal1 ring. Contacts stop
-# short of the corners so that the cut arrays of two sides never meet.
-proc amp1::ring {kind x1 y1 x2 y2} {
-    if {$kind eq "p"} {
-        set tap psd
-        set contact psc
-    } else {
-        set tap nsd
-        set contact nsc
-    }
-    set h 0.085
-    set sides [list \
-        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]] \
-        [list [expr {$x1 - $h}] [expr {$y2 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]] \
-        [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x1 + $h}] [expr {$y2 + $h}]] \
-        [list [expr {$x2 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y2 + $h}]]]
-    set inner [list \
-        [list [expr {$x1 + 0.4}] [expr {$y1 - $h}] [expr {$x2 - 0.4}] [expr {$y1 + $h}]] \
-        [list [expr {$x1 + 0.4}] [expr {$y2 - $h}] [expr {$x2 - 0.4}] [expr {$y2 + $h}]] \
-        [list [expr {$x1 - $h}] [expr {$y1 + 0.4}] [expr {$x1 + $h}] [expr {$y2 - 0.4}]] \
-        [list [expr {$x2 - $h}] [expr {$y1 + 0.4}] [expr {$x2 + $h}] [expr {$y2 - 0.4}]]]
-    foreach side $sides {
-        rect $tap {*}$side
-        rect li {*}$side
-    }
-    foreach side $sides {
-        lassign $side a b c d
-        rect metal1 [expr {$a - 0.06}] [expr {$b - 0.06}] [expr {$c + 0.06}] [expr {$d + 0.06}]
-    }
-    foreach side $inner {
-        rect $contact {*}$side
-        rect mcon {*}$side
-    }
-}
-
 # DEVICES
 
 # Width of a device with its guard ring, as the generator draws it.
@@ -436,7 +401,7 @@ proc amp1::pair {kind x y} {
     set ring_x2 [expr {$x_last + $clear}]
     set ring_y1 [expr {[lindex $lines0 4] - 0.8}]
     set ring_y2 [expr {[lindex $lines1 4] + 0.8}]
-    ring [expr {$kind eq "n" ? "p" : "n"}] $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    draw::ring [expr {$kind eq "n" ? "p" : "n"}] $ring_x1 $ring_y1 $ring_x2 $ring_y2
     if {$kind eq "p"} {
         rect nwell [expr {$ring_x1 - 0.45}] [expr {$ring_y1 - 0.45}] [expr {$ring_x2 + 0.45}] [expr {$ring_y2 + 0.45}]
     }

@@ -226,9 +226,17 @@ proc draw::mos {name type w l nf x y {pads up} {guard 1} {anchor bottom} {wide_p
     return $geometry
 }
 
-# A substrate ring of p+ diffusion with local interconnect and metal1 on the
-# centreline box x1 y1 x2 y2, contacted along each side away from the corners.
-proc draw::ring {x1 y1 x2 y2} {
+# Tap ring of kind p (substrate) or n (well) on its centreline, with a full
+# locali and metal1 ring. Contacts stop short of the corners so that the cut
+# arrays of two sides never meet.
+proc draw::ring {kind x1 y1 x2 y2} {
+    if {$kind eq "p"} {
+        set tap psd
+        set contact psc
+    } else {
+        set tap nsd
+        set contact nsc
+    }
     set h 0.085
     set sides [list \
         [list [expr {$x1 - $h}] [expr {$y1 - $h}] [expr {$x2 + $h}] [expr {$y1 + $h}]] \
@@ -241,13 +249,15 @@ proc draw::ring {x1 y1 x2 y2} {
         [list [expr {$x1 - $h}] [expr {$y1 + 0.4}] [expr {$x1 + $h}] [expr {$y2 - 0.4}]] \
         [list [expr {$x2 - $h}] [expr {$y1 + 0.4}] [expr {$x2 + $h}] [expr {$y2 - 0.4}]]]
     foreach side $sides {
-        rect psd {*}$side
+        rect $tap {*}$side
         rect li {*}$side
+    }
+    foreach side $sides {
         lassign $side a b c d
         rect metal1 [expr {$a - 0.06}] [expr {$b - 0.06}] [expr {$c + 0.06}] [expr {$d + 0.06}]
     }
     foreach side $inner {
-        rect psc {*}$side
+        rect $contact {*}$side
         rect mcon {*}$side
     }
 }

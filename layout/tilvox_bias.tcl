@@ -277,7 +277,7 @@ proc bias::draw {} {
     via metal3 metal4 $x_plate $y_ibias
 
     # RINGS AND SUPPLIES
-    draw::ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    draw::ring p $ring_x1 $ring_y1 $ring_x2 $ring_y2
     array set ux [dict get $array ux]
     foreach i {3 50} {
         vwire metal1 $ux($i) [expr {$ry2 - 0.38}] $ring_y1 0.3

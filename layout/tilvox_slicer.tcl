@@ -302,7 +302,7 @@ proc slicer::pair {x y} {
     set ring_x2 [expr {$x_last + 1.2}]
     set ring_y1 [expr {[lindex $lines0 4] - 0.8}]
     set ring_y2 [expr {[lindex $lines1 4] + 0.8}]
-    draw::ring $ring_x1 $ring_y1 $ring_x2 $ring_y2
+    draw::ring p $ring_x1 $ring_y1 $ring_x2 $ring_y2
     foreach r {0 1} {
         set row [dict get $rows $r devices]
         set left [lindex $row 0]
