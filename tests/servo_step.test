@@ -106,4 +106,35 @@ test servo-13 {an EMF with no step is an error for the quiet window too} -body {
     servo_step::after_done $data
 } -returnCodes error -result {the EMF has no step}
 
+# FAST-WINDOW BENCH
+# Its script reads servo_fast.dat from the run folder and measures it as the
+# servo bench's record is measured.
+
+proc write_record {folder name data} {
+    file mkdir $folder
+    set handle [open [file join $folder $name] w]
+    puts $handle "time out2 emf"
+    foreach t [dict get $data time] v [dict get $data out2] e [dict get $data emf] {
+        puts $handle "$t $v $e"
+    }
+    close $handle
+}
+
+test servo-14 {the FAST-window script reads its own record} -body {
+    set folder [makeDirectory fast_run]
+    write_record $folder servo_fast.dat [step 0.25 0.005]
+    exec tclsh [file join $root scripts servo_fast_step.tcl] $folder
+} -cleanup {
+    removeDirectory fast_run
+} -result "overshoot_pct = 2.000\npeak_mv = 250.00"
+
+test servo-15 {the FAST-window script fails without its record} -body {
+    set folder [makeDirectory fast_empty]
+    write_record $folder servo.dat [step 0.25 0.005]
+    list [catch {exec tclsh [file join $root scripts servo_fast_step.tcl] $folder} message] \
+        [string match "*no waveform file*servo_fast.dat*" $message]
+} -cleanup {
+    removeDirectory fast_empty
+} -result {1 1}
+
 cleanupTests

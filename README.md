@@ -235,6 +235,7 @@ values. The EMF steps between -A and +A with 10 us edges.
 | noise | `.noise` referred to the EMF: spot at 4 kHz and 500 Hz to 20 kHz |
 | loop | loop gain of each amplifier in place by Tian's method, amp1's probe between stage1's OUT1 and FB1 |
 | servo | power-up, RST_N released at 0.5 ms with code 32 and the acquisition window, then a 10 uV EMF step with a 100 us edge |
+| servo_fast | power-up with hold asserted, hold released at 0.5 ms with FAST held high and code 32, no trim logic, then a 10 uV EMF step with a 10 us edge at 5 ms (signoff/tilvox_servo.toml) |
 | startup | 3 mV of planted offset searched at a first power-up, the code stored by the bench, a power cycle in which the offset grows by 0.35 mV (more than any mismatch sample's code drifts at the ends), RST_N released and the stored code loaded |
 | trim | per mismatch sample on operating points, servo held: the offset at code 32, the search, the residual at 27 C and 1.80 V, then the same code at -40 and 85 C at both supply limits |
 | stage1_loop | amp1's loop gain in the extracted stage1, loaded by stage2 (signoff/tilvox_stage1.toml) |
