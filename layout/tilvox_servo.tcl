@@ -461,20 +461,21 @@ proc servo::draw {} {
         {XMN3 nfet_01v8 2 8 1 ntail ntail VSS} \
         {XMN4 nfet_01v8 0.42 2 1 HOLD ntail VSS} \
         {XMN11 nfet_01v8 2 8 1 ntail src1 VSS} \
-        {XMN18 nfet_01v8 2 8 8 ntail tailf VSS} \
+        {XMN18 nfet_01v8 2 8 9 ntail tailf VSS} \
         {XMN5 nfet_01v8 2 8 1 nbias nbias VSS} \
         {XMN6 nfet_01v8 2 8 1 nbias ptop VSS} \
         {XMN7 nfet_01v8 2 8 8 nbias vcp VSS} \
-        {XMN22 nfet_01v8 2 8 8 nbias topfn VSS} \
+        {XMN22 nfet_01v8 2 8 9 nbias topfn VSS} \
         {XMN8 nfet_01v8 2 2 1 vcn vcn VSS} \
         {XMN14 nfet_01v8 10 20 1 left mir1 VSS} \
         {XMN12 nfet_01v8 10 2 1 vcn left mir1}]
-    lappend n1 {*}[pair VSS nfet_01v8 10 20 1 10 {XMN9 att fold1 src1} {XMN10 VREF fold2 src1}]
+    lappend n1 {*}[pair VSS nfet_01v8 10 20 1 10 {XMN9 att_main fold1 src1} {XMN10 VREF fold2 src1}]
     set n1_right [row n1 $x0 $n1]
 
     # INNER NMOS ROW
     # The C node's devices and switches, gm2 with its ABBA pair, then the fast
-    # core with its own pair.
+    # core with its own pair. The main pair's input switches come last, across
+    # the channel from XMN9, so att_main stays short and off the middle band.
     set n2 [list \
         {XMN15 nfet_01v8 10 20 1 left mir2 VSS} \
         {XMN13 nfet_01v8 10 2 1 vcn cint mir2} \
@@ -502,7 +503,9 @@ proc servo::draw {} {
         {XMN30 nfet_01v8 0.42 0.5 1 fastb vcnf VSS} \
         {XMN29 nfet_01v8 1 0.5 1 FAST vcnf vcn} \
         {XMN28 nfet_01v8 1 0.5 1 FAST vcpf vcp} \
-        {XMN17 nfet_01v8 0.5 0.15 1 FAST fastb VSS}
+        {XMN17 nfet_01v8 0.5 0.15 1 FAST fastb VSS} \
+        {XMN47 nfet_01v8 1 0.5 1 fastb att_main att} \
+        {XMN48 nfet_01v8 1 0.5 1 FAST att_main VREF}
     set n2_right [row n2 $x0 $n2]
 
     # OUTER PMOS ROW
