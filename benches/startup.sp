@@ -22,7 +22,7 @@ rload load_source trim_load 1k
 * A 3 mV EMF at DC stands for a part with 3 mV of input offset. During the
 * power cycle it grows by 0.35 mV, more than a 27 C code drifts at the
 * temperature and supply ends in any of the trim bench's 30 mismatch samples
-* (192 uV at worst), so the stored code is loaded into a part that has moved.
+* (241 uV at worst), so the stored code is loaded into a part that has moved.
 vemf emf vref pwl(0 3m 3.6m 3m 3.7m 3.35m)
 
 * CODE STORE

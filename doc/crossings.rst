@@ -6,7 +6,8 @@ high resistors and capacitors at 1.71 V and fast ones with low resistors and
 capacitors at 1.89 V. The crossings below take the other combinations that
 the specification's ranges allow. Each block's short bench and the chain's ac
 and loop benches were run once at each of them with ``make crossings``,
-outside CI. Every figure below comes from that run on this tree. The block
+outside CI. Every figure below comes from that run, except the servo's,
+which were run again after the servo changed (section Servo). The block
 benches simulate their block's schematic, and the chain's benches simulate the
 extracted first stage with the rest of the chain as schematic.
 
@@ -47,8 +48,12 @@ Servo
 -----
 
 Benches benches/blocks/servo_loop.sp (f_L in normal and fast mode,
-acquisition of +-0.8 mV, step overshoot) and benches/blocks/servo_hold.sp
-(range of gm2 at the rails, leakage into the C node).
+acquisition of +-0.8 mV, step overshoot in the normal mode) and
+benches/blocks/servo_hold.sp (range of gm2 at the rails, leakage into the C
+node). The servo's two benches were run again at every crossing on the
+servo of commit f0467c1, whose main pair is held at VREF while FAST is high
+and whose fast core has nine tail units; the figures below come from that
+run, and the other sections from the earlier one.
 
 .. list-table::
    :header-rows: 1
@@ -61,47 +66,47 @@ acquisition of +-0.8 mV, step overshoot) and benches/blocks/servo_hold.sp
      - gm2 range (nA)
      - C node leakage (pA)
    * - ss_cold
-     - 178.4
-     - 1380
-     - 4.46 / 4.32
+     - 178.5
+     - 1435
+     - 4.53 / 4.31
      - 0.000
-     - -421 / +398
+     - -421 / +402
      - 0.03
    * - ff_hot_low
-     - 144.1
-     - 1104
-     - 5.03 / 5.02
+     - 144.2
+     - 1143
+     - 5.18 / 5.04
      - 0.000
-     - -422 / +415
-     - 10.2
+     - -422 / +419
+     - 3.7
    * - ss_rclow_cold
-     - 218.2
-     - 1671
-     - 3.96 / 4.18
+     - 218.3
+     - 1752
+     - 4.03 / 4.18
      - 0.000
-     - -483 / +485
+     - -483 / +488
      - 0.03
    * - ss_rclow_hot
-     - 147.5
-     - 1127
-     - 4.81 / 4.78
+     - 147.6
+     - 1171
+     - 4.94 / 4.79
      - 0.000
      - -445 / +443
-     - 7.2
+     - 3.7
    * - ff_rchigh_cold
      - 185.4
-     - 1439
-     - 4.44 / 4.29
+     - 1493
+     - 4.56 / 4.30
      - 0.000
      - -391 / +380
      - 0.06
    * - ff_rchigh_hot
-     - 123.3
-     - 955
-     - 5.17 / 4.92
+     - 123.4
+     - 981
+     - 5.30 / 4.93
      - 0.000
      - -353 / +342
-     - 10.3
+     - 3.7
 
 f_L stays inside the planned 110 to 250 Hz. The range is lowest at
 ff_rchigh_hot, where gm2's degeneration resistors are high; Rg1 is high there

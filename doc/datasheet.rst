@@ -149,7 +149,7 @@ their high values on ss and low values on ff.
 Characteristics
 ---------------
 
-The table is generated from the clean-clone CI run of commit 03486b3 on 8
+The table is generated from the clean-clone CI run of commit f0467c1 on 8
 cores (`HOME=$(mktemp -d) bash .ci/run`, all five configurations SIGNOFF
 PASS). Min and max are taken over the five corners, or over the 30
 fixed-seed mismatch samples at tt for the rows that state samples; typ is
@@ -163,10 +163,18 @@ logic in Icarus and "routed logic" the trim logic after the OpenROAD flow.
 A limit of at least 200 and at most 200 half-bits means every half-bit of
 the frames was decoded right. The rows return_shift, peak_couple and
 chain_gain were also read on the whole macro's flat extraction
-(signoff/tilvox_analog.toml) in the same run: 87.887 to 88.129 dB, -0.0117
-to -0.0082 dB and 5.04 to 9.08 dB.
+(signoff/tilvox_analog.toml) in the same run: 87.884 to 88.125 dB, -0.0117
+to -0.0082 dB and 5.04 to 9.07 dB.
 
 .. include:: characteristics.rst
+
+The servo's step response is judged in both of its modes. In the normal
+mode (servo bench, the step about 6 ms after TRIM_DONE, 100 us edge)
+servo_overshoot reads 0.000 to 0.002%. In the fast mode that follows every
+release of hold (servo_fast bench, hold released with FAST held high to the
+end, 10 us edge) servo_overshoot_fast reads 0.001 to 0.004%. Both rows are
+also run in the servo's own configuration (signoff/tilvox_servo.toml) with
+the same figures.
 
 Model
 -----
@@ -212,14 +220,14 @@ the transistors (row model_gain).
      - 34.7, 1.15
    * - model against transistors: gain at 4 kHz (dB)
      - 88.12 / 88.00
-     - 88.03 / 87.89
+     - 88.03 / 87.88
      - 88.21 / 88.13
    * - model against transistors: lower edge (Hz)
-     - 139 / 135
+     - 139 / 134
      - 106 / 102
-     - 196 / 192
+     - 196 / 191
 
-The figures are those of the model bench in the CI run of commit 03486b3,
+The figures are those of the model bench in the CI run of commit f0467c1,
 with the transistor chain's figures from the same bench and corner (drawn
 blocks extracted).
 
@@ -254,7 +262,7 @@ bench with CLK stopped.
    * - total planned
      - 69
    * - measured at tt, drawn blocks extracted
-     - 58.4 (VDD and IBIAS, CI run of commit 03486b3)
+     - 58.4 (VDD and IBIAS, CI run of commit f0467c1)
 
 Supply rejection
 ----------------
@@ -262,7 +270,7 @@ Supply rejection
 The macro shares VDD with the secure element's logic. The ac bench drives
 VDD alone with the EMF at zero and divides the EMF's gain to out2 by the
 supply's, so the figure is the ripple at VDD that gives the same out2 as a
-given EMF (CI run of commit 03486b3, drawn blocks extracted):
+given EMF (CI run of commit f0467c1, drawn blocks extracted):
 
 .. list-table::
    :header-rows: 1
@@ -280,7 +288,7 @@ given EMF (CI run of commit 03486b3, drawn blocks extracted):
      - 70.30
      - 56.93
    * - ff_cold
-     - 74.79
+     - 74.80
      - 61.14
    * - ff_hot
      - 72.61
@@ -364,26 +372,26 @@ Load at power-up:
    by up to 0.22 V, and DOUT may change state once then. Ignore DOUT until
    0.1 ms after TRIM_DONE rises.
 
-What was run (startup bench, CI run of commit 03486b3, at each of the five
+What was run (startup bench, CI run of commit f0467c1, at each of the five
 corners: tt, and ss at 1.71 V and ff at 1.89 V, each at -40 and 85 C): a
 3 mV EMF at DC stands for a part with 3 mV of input offset; the search finds
 its code at a first power-up (codes 49 to 55 over the corners) and the bench
 stores it; the supply is cycled, and while it is off the offset grows by
 0.35 mV, more than the 27 C code of any of the trim bench's 30 mismatch
-samples drifts at the temperature and supply ends (160 uV at worst in the
+samples drifts at the temperature and supply ends (241 uV at worst in the
 same run). RST_N is released 0.5 ms after the supply returns and the stored
 code is loaded 0.2 ms later. The startup row reads the last time out2 leaves
 the band, which is the excursion at the end of the window: 7.26 ms at every
 corner, against 20 ms. The excursion comes from the drawn servo's wiring: the
 complement of FAST couples 23 fF into the gate of gm2's output mirror
 (TILVOX design notes, Layout of the macro). In a run of the
-same bench at tt outside CI, with the servo's schematic in place of its
-extraction, out2 entered the band 3.26 ms after the release and stayed in
-it to the end of the run.
+same bench at tt outside CI, with the servo's schematic of commit f0467c1
+in place of its extraction, out2 entered the band 3.72 ms after the release
+and stayed in it to the end of the run.
 
 RST_N released 0.5 ms after the supply with neither a search nor a load was
 run only at code 32 on a part with no mismatch (servo bench): out2 then
-stays within 1.8 to 5.7 mV of VREF from 1 ms after TRIM_DONE until the EMF
+stays within 4.0 to 10.6 mV of VREF from 1 ms after TRIM_DONE until the EMF
 step (row servo_quiet_after_done). This shows that the servo's bias is
 ready when hold falls. It shows nothing about an untrimmed part with
 mismatch, whose offset may lie beyond the 0.8 mV that the servo covers.
@@ -472,8 +480,8 @@ Layout and pin placement
 ------------------------
 
 The analog macro tilvox_analog is drawn in Magic (layout/tilvox_analog.tcl,
-`make layout`) from the GDS of its five blocks and measures 1122.9 x
-489.6 um, 0.550 mm2. Stage1 sits at the lower left with the servo to its
+`make layout`) from the GDS of its five blocks and measures 1139.5 x
+489.6 um, 0.558 mm2. Stage1 sits at the lower left with the servo to its
 right, so that sum1 stays short; the bias, stage2 and the slicer form the
 upper row. Blocks are wired in the channels between them, horizontally on
 metal3 and vertically on metal4. A VSS ring (outside) and a VDD ring
@@ -515,7 +523,7 @@ written by Magic into build/lef/tilvox_analog.lef with the GDS.
    * - DOUT
      - bottom
      - metal4
-     - 1098.9, 0
+     - 1115.5, 0
    * - VSS
      - bottom, the outer ring
      - metal5
@@ -523,14 +531,14 @@ written by Magic into build/lef/tilvox_analog.lef with the GDS.
    * - VDD
      - top, from the inner ring
      - metal4
-     - 561.5, 489.6 (10 um wide)
+     - 569.8, 489.6 (10 um wide)
 
 INP and VREFS enter side by side with a VSS shield above and below them on
 metal3. The logic pins leave at the bottom, at least 250 um from INP, and
 out2 and DOUT run in the upper and right channels, away from INP and sum1.
 VREFS carries no current but the input's, 0.87 Ohm of top-level metal from
 its pin to stage1; VREF is drawn 3 um wide, 10.5 Ohm from its pin to
-stage2's Rg2 and 3.8 and 20.6 Ohm further to the slicer and the servo, as
+stage2's Rg2 and 3.8 and 21.0 Ohm further to the slicer and the servo, as
 the drawing script adds up its widths and lengths (extraction is
 capacitance only). No wire is shared between VREFS and VREF inside the
 macro.
@@ -540,7 +548,7 @@ The coupling capacitances read from the macro's flat extraction are at most
 (D1 to sum1), against a budget of 1 fF; none of them reaches INP at all.
 CLK does not enter the analog macro. The figures are those of the coupling
 bench of signoff/tilvox_analog.toml (scripts/coupling.tcl) in the CI run of
-commit 03486b3.
+commit f0467c1.
 
 .. list-table::
    :header-rows: 1
@@ -555,8 +563,8 @@ commit 03486b3.
      - 313.0 x 154.8
      - 48,465
    * - tilvox_servo
-     - 644.9 x 238.5
-     - 153,770
+     - 661.5 x 238.5
+     - 157,728
    * - tilvox_slicer
      - 195.9 x 53.2
      - 10,419
@@ -564,8 +572,8 @@ commit 03486b3.
      - 85.6 x 54.1
      - 4,634
    * - tilvox_analog
-     - 1122.9 x 489.6
-     - 549,758
+     - 1139.5 x 489.6
+     - 557,876
 
 .. image:: analog_layout.png
 
@@ -578,7 +586,7 @@ Plots
 -----
 
 The plots are drawn by scripts/plots.tcl with gnuplot (`make plots`) from
-the run folders of the clean-clone CI run of commit 03486b3 and from the
+the run folders of the clean-clone CI run of commit f0467c1 and from the
 table of make ber; the supply-rejection plot stands in its own section.
 
 .. image:: plot_response.png
@@ -586,7 +594,7 @@ table of make ber; the supply-rejection plot stands in its own section.
 The EMF-to-out2 response at tt, ss_hot and ff_cold, to 1 MHz, with every
 drawn block extracted. The coil resonates at 106.8 kHz, and with the
 damping resistor across INP and VREFS the response peaks 6.85 dB above the
-4 kHz gain at tt, 4.80 dB at ss_hot and 8.57 dB at ff_cold (ac bench). At
+4 kHz gain at tt, 4.80 dB at ss_hot and 8.56 dB at ff_cold (ac bench). At
 ff_cold the gain stays within 3 dB up to the resonance, so the upper edge
 reads past it.
 

@@ -123,23 +123,28 @@ Servo
   block benches step the EMF after the window. The servo_fast bench (hold
   released with FAST held high, a 10 uV step with a 10 us edge) read 0.286%
   at ff_cold, 0.136% at ss_cold, 0.089% at ff_hot, 0.077% at tt and 0.030%
-  at ss_hot on the drawn blocks, against 0.1%. The main core's mirror MN14,
-  MN15 (200 um2 against offset) has its pole below the FAST loop's crossover
-  (1.6 kHz at ff_cold), so the main core's share of gm1 comes in late and
-  drives out2 past its final value about 0.45 ms after the step; the normal
-  loop crosses over eight times lower and shows none. Three repairs were
-  tried on a step deck around the block bench's chain stand-in, outside CI,
-  where the fault read 0.16% at ff_cold. The mirror at half its area gave
-  0.000% but raised the out2 offset sigma of servo_offset from 6.2 to
-  7.2 mV. Sixteen fast tail units instead of eight raised the crossover and
-  gave 0.35%. Switching the main pair's input from att to VREF while FAST
-  is high (MN47, MN48) takes the main core out of the FAST loop, gave
-  0.000% at every corner and leaves the normal mode as it was, but
+  at ss_hot on the drawn blocks of commit 55d86ce, against 0.1%. The main
+  core's mirror MN14, MN15 (200 um2 against offset) has its pole below the
+  FAST loop's crossover (1.6 kHz at ff_cold), so the main core's share of
+  gm1 comes in late and drives out2 past its final value about 0.45 ms after
+  the step. The normal loop crosses over eight times lower and shows none.
+  Three repairs were tried on a step deck around the block bench's chain
+  stand-in, outside CI, where the fault read 0.16% at ff_cold. The mirror at
+  half its area gave 0.000% but raised the out2 offset sigma of servo_offset
+  from 6.2 to 7.2 mV. Sixteen fast tail units instead of eight raised the
+  crossover and gave 0.35%. Switching the main pair's input from att to VREF
+  while FAST is high (MN47, MN48) takes the main core out of the FAST loop,
+  gave 0.000% at every corner and leaves the normal mode as it was, but
   acquisition of 0.8 mV at ss_hot then took 6.23 ms of the 6.4 ms window
   (5.45 ms before). A ninth fast tail unit (MN18I, and MN22 nine units)
   brings it back to 5.59 ms. The servo now has the switches and nine fast
-  units; on the drawn blocks servo_fast reads 0.001 to 0.004% at the five
-  corners. The fast core's extra finger widens the servo by 16.6 um.
+  units. In the clean-clone CI run of commit f0467c1 servo_fast reads 0.001
+  to 0.004% at the five corners on the drawn blocks, and
+  servo_quiet_after_done rose from at most 5.7 to at most 10.6 mV (ff_hot).
+  In the block bench at ss_hot out2 ends the FAST window 14 mV from VREF
+  against 10 mV before, since the fast core alone now sets it, and the
+  normal loop takes the difference back after the window. The fast core's
+  extra finger widens the servo by 16.6 um.
 
 Bias
 ----

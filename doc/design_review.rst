@@ -3,10 +3,10 @@ TILVOX design review
 
 The plan was reviewed twice before and during the first circuit, the first
 circuit once after it landed, and the drawn first stage once before the
-rest of the macro was drawn. Each row below is a fault that the
-review showed with a concrete case, the fix now in the design, and the bench
-or run that covers it. Where the covering part is not built yet, it says so;
-such parts stand in the pending list.
+rest of the macro was drawn. One fault of the drawn macro was found by a
+run. Each row below is a fault shown with a concrete case, the fix now in
+the design, and the bench or run that covers it. Where the covering part is
+not built yet, it says so, and such parts stand in the pending list.
 
 First review of the plan
 ------------------------
@@ -315,3 +315,22 @@ the whole macro's flat extraction.
        between 16 and 20 uV at ff_hot and 2 kbit/s, the same bounds as
        before the damping (TILVOX datasheet, Sensitivity). The margin at
        ff_hot and 2 kbit/s is still thin; the decoder is later work.
+
+Found on the drawn macro
+------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 14 26 26
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - test or run
+   * - F1
+     - A 10 uV step with FAST high overshot 0.29% (ff_cold): the main
+       mirror's pole lay below the FAST crossover.
+     - moderate
+     - Main pair held at VREF while FAST is high, nine fast tail units.
+     - servo_overshoot_fast: 0.004% worst, CI run of f0467c1.

@@ -27,7 +27,7 @@ joined to VREF only at the coil's cold end.
 
 ## Results
 
-Every figure below comes from the clean-clone CI run of commit 03486b3 on 8
+Every figure below comes from the clean-clone CI run of commit f0467c1 on 8
 cores (`HOME=$(mktemp -d) bash .ci/run`), at all five corners of `make
 test`: tt (1.80 V, 27 C), ss and ff at both temperature ends, with VDD at
 1.71 V on ss and 1.89 V on ff. All five configurations ended SIGNOFF PASS.
@@ -46,21 +46,23 @@ max of every row from the same run.
 | function_typical, function | 200 of 200 half-bits | 200 | 200 at every corner | drawn blocks | frame |
 | frame_20u_4k, frame_20u_2k | 50 of 50 half-bits | 50, 50 | 50 at every corner | drawn blocks | frame |
 | supply_current | at most 90 uA | 58.4 uA | (tt only) | drawn blocks | frame (idle window, VDD and IBIAS) |
-| chain_gain | at least 86 dB | 88.00 dB | 87.89 dB (ss_hot) | drawn blocks | ac |
-| chain_gain (signoff/tilvox_analog.toml) | at least 86 dB | 88.00 dB | 87.89 dB (ss_hot) | macro | ac |
-| upper_edge | at least 20 kHz | 35.2 kHz | 26.6 kHz (ss_hot) | drawn blocks | ac |
+| chain_gain | at least 86 dB | 88.00 dB | 87.88 dB (ss_hot) | drawn blocks | ac |
+| chain_gain (signoff/tilvox_analog.toml) | at least 86 dB | 88.00 dB | 87.88 dB (ss_hot) | macro | ac |
+| upper_edge | at least 20 kHz | 35.1 kHz | 26.5 kHz (ss_hot) | drawn blocks | ac |
 | lower_edge | at most 300 Hz | 134 Hz | 191 Hz (ff_cold) | drawn blocks | ac |
 | input_noise | at most 35 nV/rtHz | 19.2 nV/rtHz | 22.3 nV/rtHz (ff_hot) | drawn blocks | noise |
 | noise_integrated (stretch) | at most 4 uV rms | 2.53 uV rms | 2.95 uV rms (ff_hot) | drawn blocks | noise |
-| residual_offset | at most 200 uV | 1.8 to 141.2 uV over 30 samples | 141.2 uV (sample 18) | drawn blocks | trim |
-| pm_amp1 | at least 50 deg | 92.3 deg | 92.2 deg (ff_hot) | drawn blocks | loop |
-| pm_amp1 (signoff/tilvox_stage1.toml) | at least 50 deg | 88.9 deg | 88.4 deg (ss_cold) | stage1 | stage1_loop |
-| pm_amp2 | at least 50 deg | 91.9 deg | 91.6 deg (ff_hot) | drawn blocks | loop |
-| pm_amp2 (signoff/tilvox_stage2.toml) | at least 50 deg | 88.0 deg | 87.7 deg (ss_cold) | stage2 | stage2_loop |
-| servo_overshoot | at most 0.1% | 0.000% | 0.002% (ss_hot) | drawn blocks | servo |
+| residual_offset | at most 200 uV | 4.5 to 152.2 uV over 30 samples | 152.2 uV (sample 8) | drawn blocks | trim |
+| pm_amp1 | at least 50 deg | 92.4 deg | 92.2 deg (ff_hot) | drawn blocks | loop |
+| pm_amp1 (signoff/tilvox_stage1.toml) | at least 50 deg | 88.7 deg | 88.4 deg (ss_cold) | stage1 | stage1_loop |
+| pm_amp2 | at least 50 deg | 92.0 deg | 91.7 deg (ff_hot) | drawn blocks | loop |
+| pm_amp2 (signoff/tilvox_stage2.toml) | at least 50 deg | 87.9 deg | 87.7 deg (ss_cold) | stage2 | stage2_loop |
+| servo_overshoot, normal mode | at most 0.1% | 0.000% | 0.002% (ss_hot) | drawn blocks | servo |
 | servo_overshoot (signoff/tilvox_servo.toml) | at most 0.1% | 0.000% | 0.002% (ss_hot) | drawn blocks | servo |
+| servo_overshoot_fast, FAST held high | at most 0.1% | 0.002% | 0.004% (ff_cold) | drawn blocks | servo_fast |
+| servo_overshoot_fast (signoff/tilvox_servo.toml) | at most 0.1% | 0.002% | 0.004% (ff_cold) | drawn blocks | servo_fast |
 | startup | at most 20 ms | 7.26 ms | 7.27 ms (ss_hot) | drawn blocks | startup |
-| model_gain | at most 1 dB | 0.121 dB | 0.146 dB (ss_hot) | model against drawn blocks | model |
+| model_gain | at most 1 dB | 0.125 dB | 0.148 dB (ss_hot) | model against drawn blocks | model |
 | logic_bench | no failure | 0 | | RTL | logic |
 | reset_unknown | no unknown output | 0 | | RTL | reset |
 | flow_violations | none | 0 | | routed tilvox_trim | flow |
@@ -82,11 +84,11 @@ value up to the resonance, so the upper edge there reads 121.7 kHz, past
 it. Its supply rejection, referred to the EMF, is 70.3 to 74.8 dB at 4 kHz
 and 56.9 to 61.1 dB at 20 kHz (ss_hot lowest).
 
-Before trim the input offset over the 30 samples runs from -1800 to +593 uV
-(sigma 546 uV), with codes 20 to 35. The frame bench measured chain delays
-of 5.5 to 9.2 us (ss_hot longest), and the smallest distance from a
+Before trim the input offset over the 30 samples runs from -1816 to +616 uV
+(sigma 548 uV), with codes 19 to 36. The frame bench measured chain delays
+of 5.5 to 9.25 us (ss_hot longest), and the smallest distance from a
 half-bit's sampling instant to an edge of DOUT was 59.7 us of the 125 us
-half-bits at 4 kbit/s and 121.4 us of 250 us at 2 kbit/s.
+half-bits at 4 kbit/s and 121.35 us of 250 us at 2 kbit/s.
 
 The project adds rows of its own for the cases of the reviews (TILVOX design
 review):
@@ -95,20 +97,20 @@ review):
 |---|---|---|---|---|---|
 | model_lower_edge | at most 300 Hz | 139 Hz | 196 Hz (ff_cold) | model | model |
 | return_shift | 2 Ohm in the VREF return moves the 4 kHz gain by at most 0.1 dB | -0.0097 dB | -0.0117 dB (ff_cold) | drawn blocks; macro the same | ac |
-| peak_couple | resonance peak with 2 fF from out2 to INP at most 20 dB over the 4 kHz gain | 7.22 dB | 9.08 dB (ff_cold) | drawn blocks; macro the same | ac |
+| peak_couple | resonance peak with 2 fF from out2 to INP at most 20 dB over the 4 kHz gain | 7.21 dB | 9.07 dB (ff_cold) | drawn blocks; macro the same | ac |
 | coupling | at most 1 fF from out2, DOUT, D5 to D0, HOLD, FAST to INP or sum1 | 0.31 fF (D1 to sum1), none to INP | | macro | coupling |
-| residual_servo_held | servo capacitor within 5 mV of VREF | 0.018 mV worst of 30 samples | | drawn blocks | trim |
+| residual_servo_held | servo capacitor within 5 mV of VREF | 0.021 mV worst of 30 samples | | drawn blocks | trim |
 | frame_hold_through_search | hold not released before TRIM_START falls | 0 ms | 0 ms at every corner | drawn blocks | frame |
 | frame_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.40 ms before | 0.40 ms at every corner | drawn blocks | frame |
-| servo_quiet_after_done | out2 within 50 mV of VREF after TRIM_DONE | 2.5 mV | 5.7 mV (ff_hot) | drawn blocks | servo |
+| servo_quiet_after_done | out2 within 50 mV of VREF after TRIM_DONE | 6.4 mV | 10.6 mV (ff_hot) | drawn blocks | servo |
 | startup_done_before_clock_stop | TRIM_DONE before the last CLK edge | 0.50 ms before | 0.50 ms at every corner | drawn blocks | startup |
-| trimmed_drift | at most 800 uV | 11.9 to 160.2 uV over 30 samples | 160.2 uV (sample 15) | drawn blocks | trim |
-| trimmed_drift_servo | out2 within 50 mV of VREF | 2.5 to 20.2 mV over 30 samples | 20.2 mV (sample 13) | drawn blocks | trim |
+| trimmed_drift | at most 800 uV | 6.6 to 241.3 uV over 30 samples | 241.3 uV (sample 8) | drawn blocks | trim |
+| trimmed_drift_servo | out2 within 50 mV of VREF | 2.4 to 15.9 mV over 30 samples | 15.9 mV (sample 21) | drawn blocks | trim |
 
 Planted faults, each caught in that run: the servo's capacitor at 14 of its
-28 units, in its schematic and its drawing (lower_edge 360.9 Hz and
-model_lower_edge 364.6 Hz at ff_cold), amp2's Miller capacitor CC2 on MIR
-instead of GN, in both views (pm_amp2 17.8 to 21.5 deg in the loop bench
+28 units, in its schematic and its drawing (lower_edge 360.2 Hz and
+model_lower_edge 364.0 Hz at ff_cold), amp2's Miller capacitor CC2 on MIR
+instead of GN, in both views (pm_amp2 17.7 to 21.3 deg in the loop bench
 and 25.2 to 28.1 deg in stage2_loop), the trim decision on the second edge
 (968 failures of the logic bench), and stage1's summing wire on the wrong
 Rf node (LVS).
@@ -129,7 +131,7 @@ tilvox_stage2.tcl, tilvox_servo.tcl, tilvox_slicer.tcl, tilvox_bias.tcl) and
 a short top script (layout/tilvox_analog.tcl) that places the five blocks in
 two rows, wires them on metal3 and metal4, draws the VSS and VDD rings and
 the straps, puts every port on the boundary as a labelled pin and writes the
-LEF (build/lef/tilvox_analog.lef). It measures 1122.9 x 489.6 um. The TILVOX
+LEF (build/lef/tilvox_analog.lef). It measures 1139.5 x 489.6 um. The TILVOX
 datasheet (section Layout and pin placement) has the pin table, the block
 sizes and a picture made from the built GDS. The trim logic is placed and
 routed apart by the OpenROAD flow (`make flow`).
@@ -201,7 +203,8 @@ the acquisition window ends; no row of the specification is on it.
 
 Every release of the servo's hold (after a search once TRIM_START falls,
 after a load, and after RST_N) is followed by 64 CLK cycles in which the
-servo runs eight times faster. TRIM_DONE rises only when that window has
+servo runs eight times faster: its main core's input is held at VREF and
+its fast core integrates alone. TRIM_DONE rises only when that window has
 ended, so CLK may be stopped from then on. A load takes TRIM_IN on the third
 CLK edge after TRIM_LOAD rises: hold TRIM_LOAD high for at least three
 cycles with TRIM_IN stable. The search asserts hold, sets code 32, waits four
@@ -235,7 +238,7 @@ values. The EMF steps between -A and +A with 10 us edges.
 | noise | `.noise` referred to the EMF: spot at 4 kHz and 500 Hz to 20 kHz |
 | loop | loop gain of each amplifier in place by Tian's method, amp1's probe between stage1's OUT1 and FB1 |
 | servo | power-up, RST_N released at 0.5 ms with code 32 and the acquisition window, then a 10 uV EMF step with a 100 us edge |
-| servo_fast | power-up with hold asserted, hold released at 0.5 ms with FAST held high and code 32, no trim logic, then a 10 uV EMF step with a 10 us edge at 5 ms (signoff/tilvox_servo.toml) |
+| servo_fast | power-up with hold asserted, hold released at 0.5 ms with FAST held high and code 32, no trim logic, then a 10 uV EMF step with a 10 us edge at 5 ms (also in signoff/tilvox_servo.toml) |
 | startup | 3 mV of planted offset searched at a first power-up, the code stored by the bench, a power cycle in which the offset grows by 0.35 mV (more than any mismatch sample's code drifts at the ends), RST_N released and the stored code loaded |
 | trim | per mismatch sample on operating points, servo held: the offset at code 32, the search, the residual at 27 C and 1.80 V, then the same code at -40 and 85 C at both supply limits |
 | stage1_loop | amp1's loop gain in the extracted stage1, loaded by stage2 (signoff/tilvox_stage1.toml) |
@@ -249,7 +252,7 @@ values. The EMF steps between -A and +A with 10 us edges.
 
 ## CPU time
 
-The CI run above took 17 min 12 s on 8 cores and 119 CPU minutes (user and
+The CI run above took 17 min 24 s on 8 cores and 123 CPU minutes (user and
 system time of `bash .ci/run` and all it started), against the aims of 30
 minutes on 8 cores and 90 minutes under a cap of two cores. Nothing else
 ran during it. The times a run below are wall-clock times of each run
@@ -259,23 +262,24 @@ reason.
 
 | bench or check | runs in CI | time a run | sum |
 |---|---|---|---|
-| frame | 5 corners | 485 to 573 s | 44.3 min |
-| trim | 30 samples at tt | 53 to 94 s | 31.9 min |
-| ac (signoff/tilvox.toml) | 5 corners | 72 to 135 s | 9.3 min |
-| startup | 5 corners | 67 to 89 s | 6.6 min |
-| servo | 5 corners | 55 to 60 s | 4.8 min |
-| noise | 5 corners | 23 to 54 s | 3.4 min |
-| model | 5 corners | 26 to 42 s | 2.9 min |
-| loop | 5 corners | 18 to 48 s | 2.3 min |
-| flow | once, 2 cores | 90 s | 1.5 min |
+| frame | 5 corners | 541 to 599 s | 47.7 min |
+| trim | 30 samples at tt | 47 to 77 s | 28.3 min |
+| ac (signoff/tilvox.toml) | 5 corners | 77 to 151 s | 10.2 min |
+| startup | 5 corners | 78 to 85 s | 6.8 min |
+| servo | 5 corners | 56 to 69 s | 5.0 min |
+| noise | 5 corners | 24 to 62 s | 3.9 min |
+| model | 5 corners | 21 to 42 s | 2.6 min |
+| loop | 5 corners | 16 to 34 s | 2.2 min |
+| servo_fast | 5 corners | 13 to 15 s | 1.2 min |
+| flow | once, 2 cores | 77 s | 1.3 min |
 | logic, reset | once | under 1 s | |
-| four planted faults of signoff/tilvox.toml | their rows at 5 corners | | 98 s wall |
-| signoff/tilvox_stage1.toml | DRC, LVS, extraction, stage1_loop at 5 corners, 1 fault | | 196 s wall |
-| signoff/tilvox_stage2.toml | DRC, LVS, extraction, stage2_loop at 5 corners, 1 fault | | 70 s wall |
-| signoff/tilvox_servo.toml | DRC, LVS, extraction of 5 blocks, servo at 5 corners | | 319 s wall |
-| signoff/tilvox_analog.toml | DRC, LVS, extraction, LEF of the macro, ac at 5 corners, coupling | | 515 s wall |
+| four planted faults of signoff/tilvox.toml | their rows at 5 corners | | 88 s wall |
+| signoff/tilvox_stage1.toml | DRC, LVS, extraction, stage1_loop at 5 corners, 1 fault | | 231 s wall |
+| signoff/tilvox_stage2.toml | DRC, LVS, extraction, stage2_loop at 5 corners, 1 fault | | 87 s wall |
+| signoff/tilvox_servo.toml | DRC, LVS, extraction of 5 blocks, servo and servo_fast at 5 corners | | 393 s wall |
+| signoff/tilvox_analog.toml | DRC, LVS, extraction, LEF of the macro, ac at 5 corners, coupling | | 577 s wall |
 | build and script tests | | | about 1 min |
-| all | | | 119 CPU minutes, 17 min 12 s on 8 cores |
+| all | | | 123 CPU minutes, 17 min 24 s on 8 cores |
 
 Before the chain benches took the merged extractions, the same frame bench
 at tt took 757 s of one core on an idle machine against 253 s now, with the
@@ -292,9 +296,10 @@ two cores out of eight (a cgroup quota of 200 ms each 100 ms):
 | cd375ac, frame time-out 30 minutes | SIGNOFF FAIL: all five frame runs timed out | 48 min 35 s | stopped at 30 min |
 | cd375ac, frame time-out 120 minutes | both configurations SIGNOFF PASS | 58 min 56 s | 41 to 50 min |
 | 589cc54, frame time-out 120 minutes, five configurations | all five SIGNOFF PASS | 68 min 37 s, 136 CPU minutes | 40 to 45 min |
+| f0467c1, with the servo_fast bench | all five SIGNOFF PASS | 53 min 47 s, 106 CPU minutes | 33 to 36 min |
 
-The last run is of commit 589cc54, which differs from the CI run of
-03486b3 above only in make ber's job count, the supply-rejection plot and
-documents; the commits after it change documents, the layout scripts'
-shared procedures (the built GDS is the same on every layer) and the
-datasheet's table generator. `make ber` ran on five more cores beside it.
+The run of 589cc54 had `make ber` on five more cores beside it. The run of
+f0467c1 is of the commit of the CI run above. Beside it ran only the
+servo's crossing benches and one startup run, about 6 CPU minutes on the
+other cores. It gave the same figures but for servo_quiet_after_done at
+ff_hot (10.59 against 10.57 mV).
